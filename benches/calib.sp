@@ -25,12 +25,15 @@ Vsn sn 0 pwl(0 0 {t_step} 0 {t_step+1u} -5m)
 Vclk clks 0 pulse(0 {dvdd} 40u 5n 5n 50u 100u)
 Rclk clks clk 200
 
+* hold tied low by the microcontroller
+Rhold hold 0 200
+
 * load: 100k differential, 20 pF a side
 Rload outp outn 100k
 Cloadp outp 0 20p
 Cloadn outn 0 20p
 
-Xip avdd dvdd 0 vref inp inn outp outn clk done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 sirtrim
+Xip avdd dvdd 0 vref inp inn outp outn clk hold done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 sirtrim
 
 * microcontroller inputs on done and code
 Cdone done 0 5f
@@ -47,12 +50,12 @@ Ccode9 code9 0 5f
 
 .control
 save avdd dvdd vref done outp outn inp inn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vavdd#branch vdvdd#branch
-tran 0.2u 2m 0 1u
+tran 0.2u 1.85m 0 1u
 meas tran t_avdd when v(avdd)=2.997 rise=1
 meas tran t_done when v(done)=0.8 rise=1
 let vout = v(outp) - v(outn)
 meas tran vout_trim avg vout from=1.6m to=1.7m
-meas tran vout_step avg vout from=1.9m to=2m
+meas tran vout_step avg vout from=1.8m to=1.85m
 meas tran i_avdd avg i(vavdd) from=1.6m to=1.7m
 meas tran i_dvdd avg i(vdvdd) from=1.6m to=1.7m
 let code = 0

@@ -1,6 +1,6 @@
-// Offset calibration search. The reset state already applies the MSB trial with
-// the comparator enabled, so the first edge after the reset synchroniser
-// releases decides bit 9. Each rising clk edge keeps the trial bit when cmp is 1,
+// Offset calibration search. It runs after power-up and again each time hold
+// falls. The reset state already applies the MSB trial with the comparator
+// enabled, so the first edge after the reset synchroniser releases decides bit 9. Each rising clk edge keeps the trial bit when cmp is 1,
 // clears it otherwise and sets the next lower bit as the new trial. After bit 0,
 // done and the half-LSB leg rise, the comparator is powered down and the code
 // is held until the next reset.
@@ -10,6 +10,7 @@
 module search (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        hold,
     input  logic        cmp,
     output logic [14:0] therm,
     output logic [5:0]  bin,
@@ -31,10 +32,11 @@ module search (
   logic [1:0] sync;
   logic       search_rst_n;
 
-  // d_cosim drives rst_n low before the processes start, so Icarus sees no
-  // negedge and would leave the flops unknown until a clk edge. always_comb
-  // runs once at time zero and turns the low level into an event.
-  always_comb reset_level = rst_n;
+  // hold joins rst_n here, so a calibration after hold starts exactly as at
+  // power-up. d_cosim drives rst_n low before the processes start, so Icarus
+  // sees no negedge and would leave the flops unknown until a clk edge.
+  // always_comb runs once at time zero and turns the low level into an event.
+  always_comb reset_level = rst_n & ~hold;
 
   always_ff @(posedge clk or negedge reset_level)
     if (!reset_level)

@@ -1,7 +1,7 @@
 * sirtrim top level
 .include sirtrim_core.spice
 
-.subckt sirtrim avdd dvdd vss vref inp inn outp outn clk done code0 code1
+.subckt sirtrim avdd dvdd vss vref inp inn outp outn clk hold done code0 code1
 + code2 code3 code4 code5 code6 code7 code8 code9
 
 Xcore avdd dvdd vss vref inp inn outp outn clk rst_n cmp therm0 therm1 therm2
@@ -10,8 +10,8 @@ Xcore avdd dvdd vss vref inp inn outp outn clk rst_n cmp therm0 therm1 therm2
 
 * search, co-simulated in Icarus
 * d_cosim takes the module's ports in declaration order, each vector MSB first.
-Ain [clk rst_n cmp] [clk_d rst_n_d cmp_d] search_in
-Asearch [clk_d rst_n_d cmp_d] [therm14_d therm13_d therm12_d therm11_d
+Ain [clk rst_n hold cmp] [clk_d rst_n_d hold_d cmp_d] search_in
+Asearch [clk_d rst_n_d hold_d cmp_d] [therm14_d therm13_d therm12_d therm11_d
 + therm10_d therm9_d therm8_d therm7_d therm6_d therm5_d therm4_d therm3_d
 + therm2_d therm1_d therm0_d bin5_d bin4_d bin3_d bin2_d bin1_d bin0_d half_d
 + en_d done_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d
