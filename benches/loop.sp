@@ -17,8 +17,8 @@ Rsn mid inn 2.5k
 Xbias avdd 0 i_gm i_fc i_out i_cm i_cmp bias
 Xgm avdd 0 inp inn fbp fbn sump sumn i_gm gm_core
 Xfc avdd 0 sump sumn xp xn cmc i_fc fcsum
-Xout avdd 0 xp xn odp odn i_out outstage
-Xcm avdd 0 outp outn vref cmc i_cm cmfb
+Xout avdd 0 xp xn odp odn i_out cmo outstage
+Xcm avdd 0 outp outn vref cmc i_cm cmo cmfb
 Xfb outp outn fbp fbn 0 fbnet
 
 * Tian's injection: a series voltage source and a shunt current source on

@@ -11,10 +11,10 @@ Xgm avdd vss inp inn fbp fbn sump sumn i_gm gm_core
 Xfc avdd vss sump sumn xp xn cmc i_fc fcsum
 
 * miller output stage
-Xout avdd vss xp xn outp outn i_out outstage
+Xout avdd vss xp xn outp outn i_out cmo outstage
 
 * common-mode feedback
-Xcm avdd vss outp outn vref cmc i_cm cmfb
+Xcm avdd vss outp outn vref cmc i_cm cmo cmfb
 
 * gain network, R2 R1 R2
 Xfb outp outn fbp fbn vss fbnet
