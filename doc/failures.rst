@@ -58,8 +58,24 @@ of it) and uses long, narrow NMOS detectors, which trip near strong inversion. I
 V, 2.65 V and 2.00 V on avdd at tt, ss and ff (the por alone, swept). On a slow avdd ramp it
 therefore releases rst_n before avdd reaches 2.997 V (144 us before at tt on a 1 ms ramp, the por
 alone), while the delay from the trip stays 49 to 76 us over the three corners and the ramps and
-supply orders tried on the por alone. How the startup row reads that case is open until its bench
-exists.
+supply orders tried on the por alone. This por has been replaced by the one in the next note.
+
+Power-on reset released at avdd near 1 V
+----------------------------------------
+
+The por now compares a tap of avdd with vref/2, so its trip follows a resistor ratio (2.87 to 2.90
+V over the three corners and four mismatch samples, the por bench). Its first cut released rst_n
+while avdd passed about 0.9 to 1.1 V on a 1 ms ramp, for 48 us at ss and 24 us at ff (the por
+alone, dvdd and vref present). At that avdd nothing in the por is driven. The timer charged through
+its resistor while clear was not driven high, and ready rose with avdd. A PMOS switch that charges
+the timer only while clear is driven low removed the case at ss. At ff every detector still read
+good near 0.8 V, because their pull-ups are mirrored from a bias that is not running yet and the
+detector nodes leak low, so clear fell and the timer charged anyway. The dvdd-side stage that makes
+hold is therefore a NAND of ready and the avdd divider's lower tap, and hold stays high on dvdd
+alone until avdd is above about 2 V. With both changes rst_n stays below 40 mV until the release at
+every corner (the por alone, 1 ms ramp). On a 10 us ramp the comparator still reads good for about
+a microsecond near 1.9 V while its bias starts, which charges the timer by a few millivolts before
+clear returns.
 
 Search reset at time zero under d_cosim
 ---------------------------------------
