@@ -2,12 +2,14 @@
 .param vdd=3.3 dvdd=1.8 vref_v=2.5
 
 * supplies through their source impedance
-* dvdd and vref come first and avdd follows in 10 us, then each supply in turn
-* ramps slowly down past its trip and back while the other two stay up.
-Vavdd avdds 0 pwl(0 0 100u 0 110u {vdd} 400u {vdd} 1900u 2.6 2000u 2.6 3500u {vdd})
-Vdvdd dvdds 0 pwl(0 0 10u {dvdd} 3700u {dvdd} 3750u 1.55 3800u 1.55 3850u {dvdd}
-+ 4000u {dvdd} 5000u 1.0 5100u 1.0 6100u {dvdd})
-Vvref vrefs 0 pwl(0 0 10u {vref_v} 6300u {vref_v} 7300u 1.5 7400u 1.5 8400u {vref_v})
+* dvdd and vref come first and avdd follows in 1 ms, drops to 0 and comes back
+* in 10 us. Then each supply in turn ramps slowly down past its trip and back
+* while the other two stay up, and vref is removed altogether.
+Vavdd avdds 0 pwl(0 0 100u 0 1100u {vdd} 1300u {vdd} 1310u 0 1500u 0 1510u {vdd}
++ 1800u {vdd} 3300u 2.6 3400u 2.6 4900u {vdd})
+Vdvdd dvdds 0 pwl(0 0 10u {dvdd} 5100u {dvdd} 5150u 1.55 5200u 1.55 5250u {dvdd}
++ 5400u {dvdd} 6400u 1.0 6500u 1.0 7500u {dvdd})
+Vvref vrefs 0 pwl(0 0 10u {vref_v} 7700u {vref_v} 7800u 0 7900u 0 9400u {vref_v})
 Ravdd avdds avdd 10
 Rdvdd dvdds dvdd 10
 Rvref vrefs vref 10
@@ -19,42 +21,47 @@ Crst rst_n 0 20f
 
 .control
 save avdd dvdd vref rst_n xpor.ok_a xpor.ok_d xpor.ok_v vavdd#branch vvref#branch
-tran 0.5u 8600u 0 1u
+tran 0.5u 9600u 0 1u
 
-* first power-up, avdd last
+* power-up on a slow avdd ramp, then release after a 10 us ramp
+let t_low = -1
 let t_avdd = -1
 let t_release = -1
-meas tran t_avdd when v(avdd)=2.997 rise=1
-meas tran t_release when v(rst_n)=0.9 rise=1
-meas tran rst_early max v(rst_n) from=0 to=100u
-meas tran idd avg i(vavdd) from=300u to=390u
-meas tran iref avg i(vvref) from=300u to=390u
+meas tran t_low when v(avdd)=2.8 rise=1
+meas tran t_avdd when v(avdd)=2.997 rise=2
+meas tran t_release when v(rst_n)=0.9 rise=1 td=1500u
+meas tran idd avg i(vavdd) from=1200u to=1290u
+meas tran iref avg i(vvref) from=1200u to=1290u
 meas tran iref_avdd0 avg i(vvref) from=50u to=95u
 meas tran iback avg i(vavdd) from=50u to=95u
 
 * trips on the slow ramps
 let t_afall = -1
 let t_arise = -1
-let t_drise = -1
-let t_dfall = -1
-let t_vrise = -1
 let t_return = -1
-meas tran t_afall when v(xpor.ok_a)=1.4 fall=1 td=400u
-meas tran t_arise when v(xpor.ok_a)=1.4 rise=1 td=2000u
-meas tran t_return when v(rst_n)=0.9 rise=1 td=2000u
-meas tran t_dfall when v(xpor.ok_d)=1.4 fall=1 td=4000u
-meas tran t_drise when v(xpor.ok_d)=1.4 rise=1 td=5100u
-meas tran t_vrise when v(xpor.ok_v)=1.4 rise=1 td=7400u
+let t_dfall = -1
+let t_drise = -1
+let t_vrise = -1
+meas tran t_afall when v(xpor.ok_a)=1.4 fall=1 td=1800u
+meas tran t_arise when v(xpor.ok_a)=1.4 rise=1 td=3400u
+meas tran t_return when v(rst_n)=0.9 rise=1 td=3400u
+meas tran t_dfall when v(xpor.ok_d)=1.4 fall=1 td=5400u
+meas tran t_drise when v(xpor.ok_d)=1.4 rise=1 td=6500u
+meas tran t_vrise when v(xpor.ok_v)=1.4 rise=1 td=7900u
 
 * dvdd dip to 1.55 V
-meas tran rst_dip min v(rst_n) from=3700u to=3950u
+meas tran rst_dip min v(rst_n) from=5100u to=5350u
 
-if t_avdd < 0 | t_release < 0 | t_return < 0 | t_afall < 0 | t_arise < 0 | t_drise < 0 | t_dfall < 0 | t_vrise < 0
+if t_low < 0 | t_avdd < 0 | t_release < 0 | t_return < 0 | t_afall < 0 | t_arise < 0 | t_drise < 0 | t_dfall < 0 | t_vrise < 0
   echo "por: a supply, a detector or rst_n never crossed its level"
   quit 1
 end
-if rst_early > 0.5
-  echo "por: rst_n rose while avdd was still 0"
+
+* rst_n must stay low below 2.8 V of avdd and while vref is missing
+meas tran rst_early max v(rst_n) from=0 to=t_low
+meas tran rst_novref max v(rst_n) from=7800u to=7900u
+if rst_early > 0.3 | rst_novref > 0.3
+  echo "por: rst_n rose with avdd below 2.8 V or with vref missing"
   quit 1
 end
 meas tran avdd_rise_v find v(avdd) at=t_arise
