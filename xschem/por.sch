@@ -101,24 +101,24 @@ N 500 110 500 130 {lab=rtap}
 N 500 110 420 110 {lab=rtap}
 N 420 110 420 680 {lab=rtap}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 60 0 0 {name=RD1
-L=850
+L=807
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 1000 30 0 0 {name=l13 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 980 60 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {0.85 M, 3.35 M in all:
+T {0.81 M, 3.35 M in all:
 0.54 uA from dvdd} 1030 35 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 160 0 0 {name=RD2
-L=2150
+L=2193
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 980 160 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {dtap is 0.717 dvdd while
-bad: rising trip 1.3 V at tt} 1030 135 0 0 0.12 0.12 {}
+T {dtap is 0.731 dvdd while
+bad: rising trip 1.27 V at tt} 1030 135 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 260 0 0 {name=RDH
 L=347
 model=res_high_po_0p35
@@ -128,7 +128,7 @@ mult=1
 C {lab_pin.sym} 980 260 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 290 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {in series once dvdd
-is good: 55 mV hysteresis} 1030 300 0 0 0.12 0.12 {}
+is good: 50 mV hysteresis} 1030 300 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 260 0 0 {name=MHD
 W=1
 L=0.5
@@ -714,7 +714,7 @@ spiceprefix=X
 C {lab_pin.sym} 4420 330 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 300 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {trips near 0.93 V,
-about 1.3 V of dvdd at tt} 4460 470 0 0 0.12 0.12 {}
+1.27 V of dvdd at tt} 4460 470 0 0 0.12 0.12 {}
 N 4420 230 4420 250 {lab=bd}
 N 4420 250 4420 270 {lab=bd}
 N 4420 250 4580 250 {lab=bd}
@@ -1013,14 +1013,14 @@ T {charges the timer only while clear
 is low; off at low avdd, where
 clear is not driven} 6060 90 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 6020 300 0 0 {name=RC
-L=9680
+L=9000
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 6000 300 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {4.56 M: with 20 pF, release
-49 to 74 us after the last detector} 6050 290 0 0 0.12 0.12 {}
+T {4.24 M: with 20 pF, release
+46 to 69 us after the last detector} 6050 290 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6000 440 0 0 {name=MC
 W=2
 L=0.5
