@@ -77,6 +77,18 @@ every corner (the por alone, 1 ms ramp). On a 10 us ramp the comparator still re
 a microsecond near 1.9 V while its bias starts, which charges the timer by a few millivolts before
 clear returns.
 
+Power-on reset delay at the slow-hot crossing
+---------------------------------------------
+
+With a 4.56 MOhm timer resistor the por released rst_n 84 us after avdd became valid at ss, 85 C
+(the por alone, 10 us ramp), beyond the 80 us that the calibration sequence allows. The resistor is
+now 4.24 MOhm. Over the three corners, the slow-hot and fast-cold crossings at 3.0 and 3.6 V and four
+mismatch samples, the delay from the avdd detector to rst_n is then 40.3 to 77.4 us, and rst_n rises
+at most 78.5 us after avdd is valid (the por alone).
+The same runs showed the dvdd trip at 1.47 V at ss, -40 C and avdd 3.6 V, because the pull-up current
+grows with avdd, so the dvdd divider now trips 2% lower (at most 1.47 V over mismatch there). The
+por draws 2.16 uA at ff, -40 C and 3.6 V against its 2 uA budget, which is still open.
+
 Search reset at time zero under d_cosim
 ---------------------------------------
 
