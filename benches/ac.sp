@@ -18,22 +18,11 @@ Rsn bn inn 2.5k
 * amplifier
 Xamp avdd 0 vref inp inn outp outn fbp fbn i_cmp cfia
 
-* comparator on the outputs, powered down as after calibration
+* dvdd for the comparator's output stage
 Vdvdd dvdd 0 {dvdd}
-Vcmpclk cmpclk 0 0
-Vcmpen cmpen 0 0
-Xcmp avdd dvdd 0 outp outn cmpclk cmpen i_cmp cmpout comparator
-Ccmpout cmpout 0 5f
 
-* trim DAC held at mid-code
-Vhi hi 0 {vdd}
-Vlo lo 0 0
-Xdac avdd vref 0 hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi fbp fbn dac
-
-* load: 100k differential, 20 pF a side
-Rload outp outn 100k
-Cloadp outp 0 20p
-Cloadn outn 0 20p
+* comparator, trim DAC at mid-code and load
+.include $ROOT/benches/cfia_fixture.spice
 
 .control
 save outp outn

@@ -32,22 +32,11 @@ Icmp 0 outp dc 0 ac 0
 Idmn 0 outn dc 0 ac 0 180
 Icmn 0 outn dc 0 ac 0
 
-* comparator on the outputs, powered down as after calibration
+* dvdd for the comparator's output stage
 Vdvdd dvdd 0 {dvdd}
-Vcmpclk cmpclk 0 0
-Vcmpen cmpen 0 0
-Xcmp avdd dvdd 0 outp outn cmpclk cmpen i_cmp cmpout comparator
-Ccmpout cmpout 0 5f
 
-* trim DAC held at mid-code
-Vhi hi 0 {vdd}
-Vlo lo 0 0
-Xdac avdd vref 0 hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi fbp fbn dac
-
-* load: 100k differential, 20 pF a side
-Rload outp outn 100k
-Cloadp outp 0 20p
-Cloadn outn 0 20p
+* comparator, trim DAC at mid-code and load
+.include $ROOT/benches/cfia_fixture.spice
 
 .control
 save outp outn vdmp#branch vcmp#branch vdmn#branch vcmn#branch
