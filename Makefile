@@ -24,9 +24,32 @@ build/rtl/search.vvp: rtl/search.sv
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
 
-test:
-	python3 -m pytest -q tests
+# what CI checks: the sign-off of every configuration in signoff/, each to its verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl calib test clean
+test: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
+CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow
+CROSSING_BENCHES := por ac loop thd noise gm_noise supply
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	@cat $^ > build/crossings/summary.log
+	@grep -h "FAILED\|ngspice: " $^ || true
+
+build/crossings/%.log: all
+	@mkdir -p build/crossings
+	@rm -f $@
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $* --out build/crossings/$*.$$bench >> $@ 2>&1 \
+	    || echo "FAILED: $$bench at $*" >> $@; done
+	signoff sim crossings/crossings.toml recover --corner $* --at dir=-1,1 --out build/crossings/$*.recover >> $@ 2>&1 \
+	  || echo "FAILED: recover at $*" >> $@
+	signoff sim crossings/crossings.toml calib --corner $* --at bridge_offset_mv=-20,20 --out build/crossings/$*.calib >> $@ 2>&1 \
+	  || echo "FAILED: calib at $*" >> $@
+
+.PHONY: all cells rtl calib test crossings clean
 clean:
 	rm -rf build

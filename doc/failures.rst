@@ -18,14 +18,88 @@ so the benches stay on Sparse.
 Amplifier latched at the upper rail
 -----------------------------------
 
-With the output common mode high, the feedback taps turn Gm2 off, which removes its tail current
-from both summing nodes and holds the amplifier at the upper rail. Small spill devices beside each
-pair now carry the tail into both summing nodes equally when the pair is cut off. At ss, -40 C and
-avdd 2.9 V a kick to the rail still latches (a kick test of the amplifier alone), and the
-calib bench at ss ends with the code at 1023 and a gain of 0.54 at +20 mV, and with the code at 0
-and the output at a rail at -20 mV (second sign-off run). At these offsets the search's first trials
-rail the outputs. The spill devices are too weak at the cold corner. This is open, and the residual
-and function rows stay pending at ss.
+With the output common mode high, the feedback taps turned Gm2 off, which removed its tail current
+from both summing nodes and held the amplifier at the upper rail. The first cut added small spill
+devices beside each pair that carried the tail into both summing nodes when the pair was cut off. At
+ss, -40 C and +-20 mV the calib bench still ended with the code at 1023 (gain 0.54) or 0, because the
+search's first trials railed one output while the class-A sink alone held the other near 1.2 V, and a
+common-mode loop acting only on the folded branches had no grip on pinned first-stage outputs.
+
+The output stage now limits each driver to 2.5 times its quiescent current, and part of its sinks is
+controlled by a second common-mode path in cmfb, so the outputs clip evenly about vcm and the taps
+stay there. In the recover bench Gm2 keeps at least 99.4 % of its current through the overload at
+every corner, over four mismatch samples and at avdd 2.77 V. The spill devices were removed: they
+took 3 % of each tail and shifted the gain with the common mode of the taps (99.31 at ff in the ac
+bench, 99.89 without them).
+
+A weak sink path let both drivers sit at their limit
+----------------------------------------------------
+
+The first sink path could pull at most 1.7 times the quiescent current while two drivers at their
+limit push 2.5 times. At ss in the recover bench the amplifier then started up with both first-stage
+outputs low, both drivers at the limit, the output common mode at 2.8 V and Gm2 off. The sink path
+now uses an unequal pair (1:3) whose mirror reaches 3 times the quiescent current.
+
+Impact ionisation in the PMOS cascodes at ss and -40 C
+-----------------------------------------------------
+
+The differential loop gain at ss was 50 against 1800 at tt (loop bench). The PMOS cascodes of the
+folded stage drew 7 nA of substrate current (impact ionisation, strongest when cold) from their drains
+into an n-well at avdd. That current bypasses the cascode and loads the high-impedance first-stage
+output. Their n-wells are now tied to their own sources, so the current returns inside the cascode, and
+the loop gain at ss is 1450.
+
+Cascode bias after the body tie
+-------------------------------
+
+With the cascodes' body effect gone their source sat 0.2 V lower, and at ff the PMOS cascode fell into
+triode (0.075 V across it, loop gain 132). Its gate bias is now a replica of the cascode at the same
+current density under a 300 kohm drop, which keeps 0.24 to 0.93 V across it and 0.3 V or more across
+the current sources above it at every corner and at avdd 2.77 V.
+
+Common-mode range of the folded stage against mismatch
+------------------------------------------------------
+
+One of four mismatch samples in the ac bench (tt, sample 4) started up with both first-stage outputs
+low: the folded stage's common-mode current source was at the end of its range (1.84 of 2 uA)
+because the bias branches of the sinks, the tails and the top sources had drifted apart by about 1 uA.
+The common-mode source is now three units wide (0 to 6 uA about a 2.5 uA quiescent value) with less
+fixed top current, and the bias cell's output mirrors, the gm_core tail reference and the sinks'
+degeneration resistors were enlarged, so that the spread is 0.22 uA over 16 samples (op bench).
+
+Common-mode loop stability against the wider range
+--------------------------------------------------
+
+Tripling the common-mode source tripled the gain of the common-mode path through the folded stage,
+and with 1.15 pF Miller capacitors the common-mode phase margin fell to 21 to 34 degrees (loop bench).
+Degenerating the common-mode pair restored 53 degrees but gave the path too little authority: at ss,
+sample 4, the recover bench then ended in a half-latched state, one driver at its limit and the output
+common mode 136 mV high, and took 64 us to recover. The Miller capacitors are now 2.05 pF (32 by 32 um),
+the pair is not degenerated and the sense network has 32 by 32 um lead capacitors. The common-mode
+margin is 66 to 92 degrees.
+
+Gain set by tail currents that did not match
+--------------------------------------------
+
+The first cut's transconductors were degenerated by 2 um2 resistors (about 1.5 kohm against 1/gm of
+7.9 kohm), so each Gm followed its own tail, and the tails matched to about 0.8 %. Over eight mismatch
+samples the closed-loop gain spread from 98.0 to 107.1 at tt (ac bench). The degeneration is now 5.7
+kohm a side of 1.41 um wide resistors, which set 60 % of each Gm, and each tail is 18 units of 119 um2.
+Over the same eight samples the gain spreads from 99.57 to 100.45 at the three corners.
+
+Offset moved by the supply
+--------------------------
+
+The supply bench found the amplifier's own offset moving by up to 60 uV between avdd 3.6 and 2.77 V
+over four mismatch samples. The offset was mostly current mismatch in the folded stage divided by Gm,
+and Gm followed avdd. The sinks' degeneration resistors (27 um2, the largest term) are now eight 223
+um2 units a side, which cut the offsets from about 2.5 mV to 0.6 mV. The input pairs' n-wells are
+tied to their tails, because the slope factor of a pair with its well at avdd changed by about 6 %
+over the range. The bias cell's outputs are cascoded. What is left comes from the tail current, which
+still moves 6 % over the range (3.5 % in the constant-gm core, the rest in the tails). A cascoded
+core held it to 0.6 % at tt and ff but moved 9 % at ss and 2.77 V, and longer core devices gained
+nothing, so the worst move is still 28 uV (ss, four samples) against the 15 uV limit. The row is
+listed as open.
 
 Wrong decisions at ff
 ---------------------
