@@ -16,21 +16,21 @@ T {avdd} -95 -6 0 0 0.15 0.15 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
 L 4 -120 20 -100 20 {}
 T {vss} -95 14 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=sump dir=inout}
+B 5 -122.5 37.5 -117.5 42.5 {name=sump dir=in}
 L 4 -120 40 -100 40 {}
 T {sump} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=sumn dir=inout}
+B 5 -122.5 57.5 -117.5 62.5 {name=sumn dir=in}
 L 4 -120 60 -100 60 {}
 T {sumn} -95 54 0 0 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=xp dir=inout}
+B 5 117.5 -2.5 122.5 2.5 {name=xp dir=out}
 L 4 120 0 100 0 {}
 T {xp} 95 -6 0 1 0.15 0.15 {}
-B 5 117.5 17.5 122.5 22.5 {name=xn dir=inout}
+B 5 117.5 17.5 122.5 22.5 {name=xn dir=out}
 L 4 120 20 100 20 {}
 T {xn} 95 14 0 1 0.15 0.15 {}
-B 5 117.5 37.5 122.5 42.5 {name=cmc dir=inout}
+B 5 117.5 37.5 122.5 42.5 {name=cmc dir=in}
 L 4 120 40 100 40 {}
 T {cmc} 95 34 0 1 0.15 0.15 {}
-B 5 117.5 57.5 122.5 62.5 {name=bias dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=bias dir=in}
 L 4 120 60 100 60 {}
 T {bias} 95 54 0 1 0.15 0.15 {}

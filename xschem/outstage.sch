@@ -4,15 +4,37 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 1 {name=p1 lab=avdd}
-C {iopin.sym} -400 20 0 1 {name=p2 lab=vss}
-C {iopin.sym} -400 40 0 1 {name=p3 lab=xp}
-C {iopin.sym} -400 60 0 1 {name=p4 lab=xn}
-C {iopin.sym} -400 80 0 1 {name=p5 lab=outp}
-C {iopin.sym} -400 100 0 1 {name=p6 lab=outn}
-C {iopin.sym} -400 120 0 1 {name=p7 lab=bias}
-T {sink reference} 0 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 90 0 0 {name=MB
+T {outstage: class-A Miller output stage} 80 -460 0 0 0.4 0.4 {}
+C {iopin.sym} 120 -300 0 1 {name=p1 lab=avdd}
+C {iopin.sym} 620 330 0 1 {name=p2 lab=vss}
+C {ipin.sym} 340 -140 0 1 {name=p3 lab=xp}
+C {ipin.sym} 860 -140 0 0 {name=p4 lab=xn}
+C {opin.sym} 80 0 0 1 {name=p5 lab=outp}
+C {opin.sym} 1120 0 0 0 {name=p6 lab=outn}
+C {ipin.sym} 500 -200 1 0 {name=p7 lab=bias}
+C {ipin.sym} 680 210 0 1 {name=p8 lab=sg}
+N 120 -300 200 -300 {lab=avdd}
+N 200 -300 620 -300 {lab=avdd}
+N 620 -300 1000 -300 {lab=avdd}
+T {limiter and sink references} 440 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -240 0 0 {name=MLD
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -240 0 1 {name=l1 sig_type=std_logic lab=avdd}
+T {plim diode, sets the
+limit of both drivers} 760 -270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -100 0 0 {name=MBL
 W=5
 L=2
 nf=1
@@ -26,13 +48,66 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 60 0 1 {name=l1 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 20 90 0 0 {name=l2 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 60 120 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 90 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {diode for the 3 uA of i_out} 70 130 0 0 0.15 0.15 {}
-T {driver p} 0 220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 310 0 0 {name=MDP
+C {lab_pin.sym} 620 -100 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -70 0 1 {name=l3 sig_type=std_logic lab=vss}
+T {copy of MB, current
+into the limit diode} 600 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 -100 0 0 {name=MB
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 500 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 -70 0 1 {name=l5 sig_type=std_logic lab=vss}
+T {i_out diode, 3 uA: reference
+for fixed sinks and limiter} 380 -40 0 0 0.15 0.15 {}
+N 580 -240 580 -190 {lab=plim}
+N 580 -190 620 -190 {lab=plim}
+N 620 -270 620 -300 {lab=avdd}
+N 620 -210 620 -190 {lab=plim}
+N 620 -190 620 -130 {lab=plim}
+N 620 -190 960 -190 {lab=plim}
+N 960 -190 960 -240 {lab=plim}
+N 240 -240 580 -240 {lab=plim}
+N 500 -200 500 -160 {lab=bias}
+N 500 -160 500 -130 {lab=bias}
+N 460 -100 460 -160 {lab=bias}
+N 460 -160 500 -160 {lab=bias}
+N 500 -160 540 -160 {lab=bias}
+N 540 -160 540 -100 {lab=bias}
+N 540 -100 580 -100 {lab=bias}
+N 540 -100 540 140 {lab=bias}
+N 360 140 540 140 {lab=bias}
+N 540 140 840 140 {lab=bias}
+T {driver p} 0 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -240 0 1 {name=MLP
+W=100
+L=2
+nf=1
+mult=1
+ad=29
+pd=200.58
+as=29
+ps=200.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -240 0 0 {name=l6 sig_type=std_logic lab=avdd}
+T {limits the driver to 2.5x its
+quiescent current, so the outputs
+clip evenly about vcm} -60 -270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -140 0 1 {name=MDP
 W=40
 L=2
 nf=1
@@ -46,218 +121,120 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 340 0 1 {name=l5 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 310 0 0 {name=l6 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 60 280 0 1 {name=l7 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 60 310 0 1 {name=l8 sig_type=std_logic lab=avdd}
-T {30 uA driver, gm near 0.3 mS puts p2 above 2 MHz with 20 pF} 70 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 310 0 0 {name=MSP0
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
+C {lab_pin.sym} 200 -140 0 0 {name=l7 sig_type=std_logic lab=avdd}
+T {PMOS driver} -60 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -100 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
 }
-C {lab_pin.sym} 380 280 0 1 {name=l9 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 340 310 0 0 {name=l10 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 380 340 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 310 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 390 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 310 0 0 {name=MSP1
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 280 0 1 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 660 310 0 0 {name=l14 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 700 340 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 310 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 710 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 310 0 0 {name=MSP2
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 280 0 1 {name=l17 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 980 310 0 0 {name=l18 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1020 340 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 310 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1030 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 310 0 0 {name=MSP3
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1340 280 0 1 {name=l21 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1300 310 0 0 {name=l22 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1340 340 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 310 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1350 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 310 0 0 {name=MSP4
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 280 0 1 {name=l25 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1620 310 0 0 {name=l26 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1660 340 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 310 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1670 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 530 0 0 {name=MSP5
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 60 500 0 1 {name=l29 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 530 0 0 {name=l30 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 60 560 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 530 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 70 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 530 0 0 {name=MSP6
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 380 500 0 1 {name=l33 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 340 530 0 0 {name=l34 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 380 560 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 530 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 390 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 530 0 0 {name=MSP7
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 500 0 1 {name=l37 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 660 530 0 0 {name=l38 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 700 560 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 530 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 710 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 530 0 0 {name=MSP8
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 500 0 1 {name=l41 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 980 530 0 0 {name=l42 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1020 560 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 530 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1030 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 530 0 0 {name=MSP9
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1340 500 0 1 {name=l45 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1300 530 0 0 {name=l46 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1340 560 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 530 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1350 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 530 0 0 {name=CCP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 1640 500 0 0 {name=l49 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1640 560 0 0 {name=l50 sig_type=std_logic lab=zp}
-T {3.2 pF miller cap sets the loop crossover} 1670 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 40 750 0 0 {name=RZP
+C {sky130_fd_pr/res_high_po_0p69.sym} 280 -30 2 0 {name=RZP
 L=20.12
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 40 780 0 0 {name=l51 sig_type=std_logic lab=zp}
-C {lab_pin.sym} 40 720 0 0 {name=l52 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 750 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {10k, about twice 1/gm of the driver, moves the rhp zero into the lhp} 70 790 0 0 0.15 0.15 {}
-T {driver n} 0 880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 970 0 0 {name=MDN
+C {lab_pin.sym} 300 -30 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {CCP, RZP: Miller capacitor
+and its zero resistor} -60 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 80 0 1 {name=MSPC[6:0]
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 200 80 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 110 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {common-mode part of the sink,
+21 uA at balance, 84 uA in overload} -60 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 80 0 1 {name=MSPF[2:0]
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 320 80 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 110 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {fixed part
+of the sink, 9 uA} 380 80 0 0 0.15 0.15 {}
+C {capa.sym} 140 30 0 0 {name=Cw_outp
+m=1
+value=20f
+}
+C {lab_pin.sym} 140 60 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {output route} 20 40 0 0 0.15 0.15 {}
+N 200 -300 200 -270 {lab=avdd}
+N 200 -210 200 -170 {lab=dp}
+N 200 -110 200 0 {lab=outp}
+N 200 0 200 50 {lab=outp}
+N 80 0 140 0 {lab=outp}
+N 140 0 200 0 {lab=outp}
+N 200 0 280 0 {lab=outp}
+N 280 0 320 0 {lab=outp}
+N 320 0 320 50 {lab=outp}
+N 240 -140 280 -140 {lab=xp}
+N 280 -140 340 -140 {lab=xp}
+N 280 -140 280 -130 {lab=xp}
+N 280 -70 280 -60 {lab=zp}
+N 240 80 240 180 {lab=sg}
+N 360 80 360 140 {lab=bias}
+T {common-mode sink reference} 460 160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 260 0 0 {name=MSG
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 260 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {diode for the cmfb
+sink current (cmo)} 760 240 0 0 0.15 0.15 {}
+N 240 180 580 180 {lab=sg}
+N 580 180 960 180 {lab=sg}
+N 580 180 580 210 {lab=sg}
+N 580 210 580 260 {lab=sg}
+N 580 210 620 210 {lab=sg}
+N 620 210 620 230 {lab=sg}
+N 620 210 680 210 {lab=sg}
+N 620 290 620 330 {lab=vss}
+T {driver n} 1040 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -240 0 0 {name=MLN
+W=100
+L=2
+nf=1
+mult=1
+ad=29
+pd=200.58
+as=29
+ps=200.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -240 0 1 {name=l15 sig_type=std_logic lab=avdd}
+T {as MLP} 1160 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -140 0 0 {name=MDN
 W=40
 L=2
 nf=1
@@ -271,227 +248,75 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 1000 0 1 {name=l54 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 970 0 0 {name=l55 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 60 940 0 1 {name=l56 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 60 970 0 1 {name=l57 sig_type=std_logic lab=avdd}
-T {30 uA driver, gm near 0.3 mS puts p2 above 2 MHz with 20 pF} 70 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 970 0 0 {name=MSN0
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
+C {lab_pin.sym} 1000 -140 0 1 {name=l16 sig_type=std_logic lab=avdd}
+T {as MDP} 1160 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -100 0 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
 }
-C {lab_pin.sym} 380 940 0 1 {name=l58 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 340 970 0 0 {name=l59 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 380 1000 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 970 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 390 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 970 0 0 {name=MSN1
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 940 0 1 {name=l62 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 660 970 0 0 {name=l63 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 700 1000 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 970 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 710 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 970 0 0 {name=MSN2
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 940 0 1 {name=l66 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 980 970 0 0 {name=l67 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1020 1000 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 970 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1030 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 970 0 0 {name=MSN3
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1340 940 0 1 {name=l70 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1300 970 0 0 {name=l71 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1340 1000 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 970 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1350 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 970 0 0 {name=MSN4
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 940 0 1 {name=l74 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1620 970 0 0 {name=l75 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1660 1000 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 970 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1670 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 1190 0 0 {name=MSN5
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 60 1160 0 1 {name=l78 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 1190 0 0 {name=l79 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 60 1220 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 1190 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 70 1230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1190 0 0 {name=MSN6
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 380 1160 0 1 {name=l82 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 340 1190 0 0 {name=l83 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 380 1220 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 1190 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 390 1230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 1190 0 0 {name=MSN7
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 1160 0 1 {name=l86 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 660 1190 0 0 {name=l87 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 700 1220 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1190 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 710 1230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1190 0 0 {name=MSN8
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 1160 0 1 {name=l90 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 980 1190 0 0 {name=l91 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1020 1220 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1190 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1030 1230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1190 0 0 {name=MSN9
-W=5
-L=2
-nf=1
-mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1340 1160 0 1 {name=l94 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1300 1190 0 0 {name=l95 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1340 1220 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 1190 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {sink unit, 10 give 30 uA} 1350 1230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1190 0 0 {name=CCN model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 1640 1160 0 0 {name=l98 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1640 1220 0 0 {name=l99 sig_type=std_logic lab=zn}
-T {3.2 pF miller cap sets the loop crossover} 1670 1230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 40 1410 0 0 {name=RZN
+C {sky130_fd_pr/res_high_po_0p69.sym} 920 -30 2 1 {name=RZN
 L=20.12
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 40 1440 0 0 {name=l100 sig_type=std_logic lab=zn}
-C {lab_pin.sym} 40 1380 0 0 {name=l101 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 1410 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {10k, about twice 1/gm of the driver, moves the rhp zero into the lhp} 70 1450 0 0 0.15 0.15 {}
-C {capa.sym} 360 1410 0 0 {name=Cw_outp
+C {lab_pin.sym} 900 -30 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {as CCP, RZP} 1160 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 80 0 0 {name=MSNC[6:0]
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 80 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 110 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {as MSPC} 1160 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 80 0 0 {name=MSNF[2:0]
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 880 80 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 110 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {as MSPF} 740 80 0 0 0.15 0.15 {}
+C {capa.sym} 1060 30 0 0 {name=Cw_outn
 m=1
 value=20f
 }
-C {lab_pin.sym} 360 1380 0 0 {name=l103 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 360 1440 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {output net to pad, fbnet and cmfb} 390 1450 0 0 0.15 0.15 {}
-C {capa.sym} 680 1410 0 0 {name=Cw_outn
-m=1
-value=20f
-}
-C {lab_pin.sym} 680 1380 0 0 {name=l105 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 680 1440 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {output net to pad, fbnet and cmfb} 710 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 60 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {output route} 1160 40 0 0 0.15 0.15 {}
+N 1000 -300 1000 -270 {lab=avdd}
+N 1000 -210 1000 -170 {lab=dn}
+N 1000 -110 1000 0 {lab=outn}
+N 1000 0 1000 50 {lab=outn}
+N 1000 0 1060 0 {lab=outn}
+N 1060 0 1120 0 {lab=outn}
+N 920 0 1000 0 {lab=outn}
+N 880 0 920 0 {lab=outn}
+N 880 0 880 50 {lab=outn}
+N 920 -140 960 -140 {lab=xn}
+N 860 -140 920 -140 {lab=xn}
+N 920 -140 920 -130 {lab=xn}
+N 920 -70 920 -60 {lab=zn}
+N 960 80 960 180 {lab=sg}
+N 840 80 840 140 {lab=bias}
+C {lab_wire.sym} 620 -190 0 0 {name=lw1 sig_type=std_logic lab=plim}
+C {lab_wire.sym} 200 -190 0 0 {name=lw2 sig_type=std_logic lab=dp}
+C {lab_wire.sym} 1000 -190 0 0 {name=lw3 sig_type=std_logic lab=dn}
+C {lab_wire.sym} 280 -60 0 0 {name=lw4 sig_type=std_logic lab=zp}
+C {lab_wire.sym} 920 -60 0 0 {name=lw5 sig_type=std_logic lab=zn}
