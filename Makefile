@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # need the undo buffer in memory
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
-all: cells rtl
+all: cells rtl layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -20,6 +20,16 @@ rtl: build/rtl/search.vvp
 build/rtl/search.vvp: rtl/search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the drawn core; Magic writes every cell it draws into its working folder
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gm_core.gds
+
+build/layout/gm_core.gds: layout/gm_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gm_core.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -5 magic.log; exit 1; }
 
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
@@ -50,6 +60,6 @@ build/crossings/%.log: all
 	signoff sim crossings/crossings.toml calib --corner $* --at bridge_offset_mv=-20,20 --out build/crossings/$*.calib >> $@ 2>&1 \
 	  || echo "FAILED: calib at $*" >> $@
 
-.PHONY: all cells rtl calib test crossings clean
+.PHONY: all cells rtl layout calib test crossings clean
 clean:
 	rm -rf build
