@@ -24,9 +24,20 @@ build/rtl/search.vvp: rtl/search.sv
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
 
+# recorded runs outside CI, one corner a run (RECORD_CORNER=ss)
+RECORD_CORNER ?= tt
+
+calib-late-vref: all
+	signoff sim signoff/sirtrim.toml calib_hold -j 2 --out build/signoff/calib-late-vref \
+		--corner $(RECORD_CORNER) --samples 4 --at vref_ramp_ms=10 --at bridge_offset_mv=-20,20
+
+calib-supply-step: all
+	signoff sim signoff/sirtrim.toml calib_supply_step -j 2 --out build/signoff/calib-supply-step \
+		--corner $(RECORD_CORNER) --samples 4 --at bridge_offset_mv=-20,0.6,20
+
 test:
 	python3 -m pytest -q tests
 
-.PHONY: all cells rtl calib test clean
+.PHONY: all cells rtl calib calib-late-vref calib-supply-step test clean
 clean:
 	rm -rf build
