@@ -31,9 +31,14 @@ calib-late-vref: all
 	signoff sim signoff/sirtrim.toml calib_hold -j 2 --out build/signoff/calib-late-vref \
 		--corner $(RECORD_CORNER) --samples 4 --at vref_ramp_ms=10 --at bridge_offset_mv=-20,20
 
+# The bench has no row, so the nominal case needs a run of its own.
 calib-supply-step: all
+	status=0; \
 	signoff sim signoff/sirtrim.toml calib_supply_step -j 2 --out build/signoff/calib-supply-step \
-		--corner $(RECORD_CORNER) --samples 4 --at bridge_offset_mv=-20,0.6,20
+		--corner $(RECORD_CORNER) --at bridge_offset_mv=-20,0.6,20 || status=1; \
+	signoff sim signoff/sirtrim.toml calib_supply_step -j 2 --out build/signoff/calib-supply-step-samples \
+		--corner $(RECORD_CORNER) --samples 4 --at bridge_offset_mv=-20,0.6,20 || status=1; \
+	exit $$status
 
 test:
 	python3 -m pytest -q tests
