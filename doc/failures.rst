@@ -69,3 +69,35 @@ no negative edge, and the search's flops stayed unknown until the first clock ed
 released before any clock edge, the search never ran. The reset now passes through an
 ``always_comb`` assignment, which runs once at time zero and turns the low level into an event.
 It synthesises to a wire.
+
+Trim moved by the supply at large bridge offsets
+------------------------------------------------
+
+A trim made at avdd 2.96 V and read at 3.6 V moves by 171 uV at bridge offsets of -20 and +20 mV,
+and the residual reaches 150.7 uV (calib-supply-step, tt, nominal). At 0.6 mV it moves by 5 uV.
+The move follows the bridge offset because the gain to the bridge falls with avdd (100.39 V/V at
+2.96 V and 99.52 V/V at 3.6 V, the same testbench with avdd held at 2.96 V), while the DAC's
+correction stays put. 0.87% of 20 mV is 174 uV. The architecture allows 15 uV for the whole supply
+move, so the gain must hold within about 0.07% from the falling trip to 3.6 V. This is open in the
+amplifier. Note that a supply bench with the DAC at a fixed code and no bridge signal cannot see
+this term. It needs a bridge offset of 20 mV with its matching code as well.
+
+Mismatch sample 4 latched at avdd 2.96 V
+----------------------------------------
+
+With mismatch sample 4 at tt and avdd at 2.96 V, both outputs sit at the upper rail from power-up
+(2.92 V, taps at 2.08 V) and stay there while avdd is 2.96 V, so the search runs to code 1023 at a
+bridge offset of 0.6 mV, and to an end code with the amplifier at a rail at -20 and +20 mV
+(calib-supply-step, tt, sample 4). At 3.3 V the same sample calibrates at 0.6 mV (calib with four
+samples, tt) and at +20 mV, but latches at -20 mV (calib-late-vref, tt, sample 4). Where it
+calibrates it reads a gain of 107 V/V. The cause is not isolated. The clipping recovery that the
+architecture asks of the amplifier should cover the latch, and it is open there.
+
+Beyond the span at ss
+---------------------
+
+At ss (-40 C) and bridge offsets of -30 and +30 mV, calib ends at codes 0 and 1023 with done high,
+so span_low and span_high are met, but the amplifier is latched at a rail (gain 0.07 and 0.03 V/V,
+calib at ss with bridge_offset_mv at -30 and 30). It is the latch of the amplifier at the upper
+rail above, and the code comes out right only because every decision goes one way. These two rows
+cannot tell the two cases apart.
