@@ -50,6 +50,23 @@ build/crossings/%.log: all
 	signoff sim crossings/crossings.toml calib --corner $* --at bridge_offset_mv=-20,20 --out build/crossings/$*.calib >> $@ 2>&1 \
 	  || echo "FAILED: calib at $*" >> $@
 
-.PHONY: all cells rtl calib test crossings clean
+# recorded runs outside CI, one corner a run (RECORD_CORNER=ss)
+RECORD_CORNER ?= tt
+
+calib-late-vref: all
+	signoff sim signoff/sirtrim.toml calib_hold -j 2 --out build/signoff/calib-late-vref \
+		--corner $(RECORD_CORNER) --samples 4 --at vref_ramp_ms=10 --at bridge_offset_mv=-20,20
+
+# The bench has no row, so the nominal case needs a run of its own.
+calib-supply-step: all
+	status=0; \
+	signoff sim signoff/sirtrim.toml calib_supply_step -j 2 --out build/signoff/calib-supply-step \
+		--corner $(RECORD_CORNER) --at bridge_offset_mv=-20,0.6,20 || status=1; \
+	signoff sim signoff/sirtrim.toml calib_supply_step -j 2 --out build/signoff/calib-supply-step-samples \
+		--corner $(RECORD_CORNER) --samples 4 --at bridge_offset_mv=-20,0.6,20 || status=1; \
+	exit $$status
+
+
+.PHONY: all cells rtl calib calib-late-vref calib-supply-step test crossings clean
 clean:
 	rm -rf build
