@@ -4,165 +4,144 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 1 {name=p1 lab=avdd}
-C {iopin.sym} -400 20 0 1 {name=p2 lab=vss}
-C {iopin.sym} -400 40 0 1 {name=p3 lab=outp}
-C {iopin.sym} -400 60 0 1 {name=p4 lab=outn}
-C {iopin.sym} -400 80 0 1 {name=p5 lab=vref}
-C {iopin.sym} -400 100 0 1 {name=p6 lab=cmc}
-C {iopin.sym} -400 120 0 1 {name=p7 lab=bias}
-T {output sensing} 0 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 40 90 0 0 {name=RSP0
+T {cmfb: output common-mode sense, vref/2 and the two error amplifiers} 100 -560 0 0 0.5 0.5 {}
+C {iopin.sym} 480 -400 0 1 {name=p1 lab=avdd}
+N 480 -400 1660 -400 {lab=avdd}
+C {iopin.sym} 480 220 0 1 {name=p2 lab=vss}
+N 480 220 1420 220 {lab=vss}
+T {output sense} 100 -460 0 0 0.3 0.3 {}
+C {iopin.sym} 140 -330 0 1 {name=p3 lab=outp}
+N 140 -330 200 -330 {lab=outp}
+N 200 -330 300 -330 {lab=outp}
+N 200 -330 200 -230 {lab=outp}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -300 2 0 {name=RSP0
 L=423.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 40 120 0 0 {name=l1 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 20 90 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {400k a side keeps the load light} 70 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 90 0 0 {name=RSP1
+C {lab_pin.sym} 320 -300 0 1 {name=l1 sig_type=std_logic lab=vss}
+N 300 -270 300 -230 {lab=sp}
+C {lab_wire.sym} 300 -245 0 0 {name=l2 sig_type=std_logic lab=sp}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -200 2 0 {name=RSP1
 L=423.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 360 120 0 0 {name=l4 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 360 60 0 0 {name=l5 sig_type=std_logic lab=scm}
-C {lab_pin.sym} 340 90 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {400k a side keeps the load light} 390 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 680 90 0 0 {name=RSN0
+C {lab_pin.sym} 320 -200 0 1 {name=l3 sig_type=std_logic lab=vss}
+T {2 x 200 k a side: 400 k
+hardly loads the outputs} 350 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=CSP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 200 -170 200 -100 {lab=scm}
+N 300 -170 300 -100 {lab=scm}
+N 200 -100 300 -100 {lab=scm}
+N 300 -100 300 -30 {lab=scm}
+N 200 -100 200 -30 {lab=scm}
+N 300 -100 420 -100 {lab=scm}
+N 420 -100 560 -100 {lab=scm}
+C {lab_wire.sym} 500 -100 0 0 {name=l4 sig_type=std_logic lab=scm}
+T {MIM 32 x 32: lead across
+the sense for the cm loop} 20 -130 0 0 0.2 0.2 {}
+C {capa.sym} 420 -50 0 0 {name=Cw_scm
+m=1
+value=5f
+}
+N 420 -100 420 -80 {lab=scm}
+C {lab_pin.sym} 420 -20 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {wire load} 435 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 2 1 {name=CSN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 0 0 1 {name=RSN1
 L=423.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 680 60 0 0 {name=l8 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 660 90 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {400k a side keeps the load light} 710 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 90 0 0 {name=RSN1
+C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 300 30 300 70 {lab=sn}
+C {lab_wire.sym} 300 55 0 0 {name=l7 sig_type=std_logic lab=sn}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 100 0 1 {name=RSN0
 L=423.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 1000 120 0 0 {name=l10 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1000 60 0 0 {name=l11 sig_type=std_logic lab=scm}
-C {lab_pin.sym} 980 90 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {400k a side keeps the load light} 1030 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 90 0 0 {name=CSP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 1320 60 0 0 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1320 120 0 0 {name=l14 sig_type=std_logic lab=scm}
-T {0.5 pF bypass keeps the sense node pole out of the cm loop} 1350 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 90 0 0 {name=CSN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 1640 60 0 0 {name=l15 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1640 120 0 0 {name=l16 sig_type=std_logic lab=scm}
-T {0.5 pF bypass keeps the sense node pole out of the cm loop} 1670 130 0 0 0.15 0.15 {}
-T {vref divider} 0 220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 40 310 0 0 {name=RV0
+C {lab_pin.sym} 320 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+N 200 30 200 130 {lab=outn}
+N 200 130 300 130 {lab=outn}
+N 140 130 200 130 {lab=outn}
+C {iopin.sym} 140 130 0 1 {name=p4 lab=outn}
+T {main error amplifier} 520 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 -340 2 1 {name=RLC
 L=423.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 40 340 0 0 {name=l17 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 40 280 0 0 {name=l18 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 20 310 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {vref/2 divider, 3 uA from vref} 70 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 310 0 0 {name=RV1
-L=423.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {lab_pin.sym} 360 340 0 0 {name=l20 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 360 280 0 0 {name=l21 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 340 310 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {vref/2 divider, 3 uA from vref} 390 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 680 310 0 0 {name=RV2
-L=423.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {lab_pin.sym} 680 340 0 0 {name=l23 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 680 280 0 0 {name=l24 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 660 310 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {vref/2 divider, 3 uA from vref} 710 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 310 0 0 {name=RV3
-L=423.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {lab_pin.sym} 1000 340 0 0 {name=l26 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 1000 280 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 310 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {vref/2 divider, 3 uA from vref} 1030 350 0 0 0.15 0.15 {}
-T {tail} 0 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 530 0 0 {name=MB
-W=4
+C {lab_pin.sym} 580 -340 0 0 {name=l9 sig_type=std_logic lab=vss}
+N 600 -370 600 -400 {lab=avdd}
+N 600 -310 600 -270 {lab=lc}
+C {lab_wire.sym} 600 -285 0 0 {name=l10 sig_type=std_logic lab=lc}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -240 0 0 {name=MLC
+W=8
 L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 500 0 1 {name=l29 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 20 530 0 0 {name=l30 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 60 560 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 530 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {diode for the 1 uA of i_cm} 70 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 530 0 0 {name=MT0
-W=4
+N 600 -240 620 -240 {lab=avdd}
+N 620 -240 620 -400 {lab=avdd}
+N 600 -210 600 -180 {lab=cmc}
+N 600 -180 560 -180 {lab=cmc}
+N 560 -180 560 -240 {lab=cmc}
+N 600 -180 600 -150 {lab=cmc}
+N 600 -150 600 -130 {lab=cmc}
+N 480 -150 600 -150 {lab=cmc}
+C {iopin.sym} 480 -150 0 1 {name=p6 lab=cmc}
+T {8/8 diode and 200 k set cmc,
+mirrored 1:3 by the folded
+stage's MCTP (same geometry)} 340 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 -340 2 0 {name=RLR
+L=423.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 820 -340 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 800 -370 800 -400 {lab=avdd}
+N 800 -310 800 -270 {lab=lr}
+C {lab_wire.sym} 800 -285 0 0 {name=l12 sig_type=std_logic lab=lr}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -240 0 1 {name=MLR
+W=8
 L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 380 500 0 1 {name=l33 sig_type=std_logic lab=s}
-C {lab_pin.sym} 340 530 0 0 {name=l34 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 380 560 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 530 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {tail unit, 2 give 2 uA} 390 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 530 0 0 {name=MT1
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 500 0 1 {name=l37 sig_type=std_logic lab=s}
-C {lab_pin.sym} 660 530 0 0 {name=l38 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 700 560 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 530 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {tail unit, 2 give 2 uA} 710 570 0 0 0.15 0.15 {}
-T {error pair} 0 660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 750 0 0 {name=M1
+N 800 -240 780 -240 {lab=avdd}
+N 780 -240 780 -400 {lab=avdd}
+N 800 -210 800 -180 {lab=dref}
+N 800 -180 840 -180 {lab=dref}
+N 840 -180 840 -240 {lab=dref}
+N 800 -180 800 -130 {lab=dref}
+C {lab_wire.sym} 800 -150 0 0 {name=l13 sig_type=std_logic lab=dref}
+T {matching load
+on the vcm side} 860 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 -100 0 0 {name=M1
 W=20
 L=2
 nf=1
@@ -176,12 +155,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 720 0 1 {name=l41 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 20 750 0 0 {name=l42 sig_type=std_logic lab=scm}
-C {lab_pin.sym} 60 780 0 1 {name=l43 sig_type=std_logic lab=s}
-C {lab_pin.sym} 60 750 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {sense side, weak inversion, sets the cm loop gain} 70 790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 750 0 0 {name=M2
+C {lab_pin.sym} 600 -100 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -100 0 1 {name=M2
 W=20
 L=2
 nf=1
@@ -195,13 +170,177 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 380 720 0 1 {name=l45 sig_type=std_logic lab=dref}
-C {lab_pin.sym} 340 750 0 0 {name=l46 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 380 780 0 1 {name=l47 sig_type=std_logic lab=s}
-C {lab_pin.sym} 380 750 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {reference side, weak inversion} 390 790 0 0 0.15 0.15 {}
-T {loads} 0 880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 970 0 0 {name=MLC
+C {lab_pin.sym} 800 -100 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {error pair, 20/2 in
+weak inversion for gain} 630 -70 0 0 0.2 0.2 {}
+N 600 -70 600 -20 {lab=s}
+N 800 -70 800 -20 {lab=s}
+N 600 -20 700 -20 {lab=s}
+N 700 -20 800 -20 {lab=s}
+N 700 -20 700 110 {lab=s}
+C {lab_wire.sym} 700 40 0 0 {name=l16 sig_type=std_logic lab=s}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 140 0 1 {name=MT[1:0]
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 700 170 700 220 {lab=vss}
+N 700 140 680 140 {lab=vss}
+N 680 140 680 220 {lab=vss}
+T {2 uA tail} 520 150 0 0 0.2 0.2 {}
+N 740 140 760 140 {lab=bias}
+N 760 140 760 90 {lab=bias}
+N 760 90 1200 90 {lab=bias}
+T {vref/2} 960 -460 0 0 0.3 0.3 {}
+C {iopin.sym} 980 -370 0 1 {name=p5 lab=vref}
+N 980 -370 1050 -370 {lab=vref}
+N 1050 -370 1050 -350 {lab=vref}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -320 2 0 {name=RV0
+L=423.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1070 -320 0 1 {name=l17 sig_type=std_logic lab=vss}
+N 1050 -290 1050 -250 {lab=v1}
+C {lab_wire.sym} 1050 -265 0 0 {name=l18 sig_type=std_logic lab=v1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -220 2 0 {name=RV1
+L=423.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1070 -220 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {four 200 k units:
+vcm = vref/2} 1110 -300 0 0 0.2 0.2 {}
+N 1050 -190 1050 -100 {lab=vcm}
+N 1050 -100 1050 -80 {lab=vcm}
+N 840 -100 1050 -100 {lab=vcm}
+N 1050 -100 1150 -100 {lab=vcm}
+N 1150 -100 1260 -100 {lab=vcm}
+C {lab_wire.sym} 960 -100 0 0 {name=l20 sig_type=std_logic lab=vcm}
+C {capa.sym} 1150 -50 0 0 {name=Cw_vcm
+m=1
+value=5f
+}
+N 1150 -100 1150 -80 {lab=vcm}
+C {lab_pin.sym} 1150 -20 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {wire load} 1165 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -50 2 0 {name=RV2
+L=423.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1070 -50 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 1050 -20 1050 0 {lab=v2}
+C {lab_wire.sym} 1050 -5 0 0 {name=l23 sig_type=std_logic lab=v2}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 30 2 0 {name=RV3
+L=423.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1070 30 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1050 60 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 140 0 1 {name=MB
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1200 110 1200 90 {lab=bias}
+N 1200 90 1260 90 {lab=bias}
+N 1260 90 1260 140 {lab=bias}
+N 1240 140 1260 140 {lab=bias}
+N 1260 140 1360 140 {lab=bias}
+N 1200 90 1200 60 {lab=bias}
+N 1140 60 1200 60 {lab=bias}
+C {iopin.sym} 1140 60 0 1 {name=p7 lab=bias}
+N 1200 170 1200 220 {lab=vss}
+N 1200 140 1180 140 {lab=vss}
+N 1180 140 1180 220 {lab=vss}
+T {diode for i_cm} 1230 180 0 0 0.2 0.2 {}
+T {overload sink amplifier} 1280 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -100 0 0 {name=M4
+W=15
+L=2
+nf=1
+mult=1
+ad=4.35
+pd=30.58
+as=4.35
+ps=30.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -100 0 1 {name=l26 sig_type=std_logic lab=vss}
+N 1300 -130 1300 -400 {lab=avdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 -100 0 1 {name=M3
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -100 0 0 {name=l27 sig_type=std_logic lab=vss}
+N 1540 -100 1580 -100 {lab=scm}
+C {lab_pin.sym} 1580 -100 0 1 {name=l28 sig_type=std_logic lab=scm}
+T {unequal on purpose, 5/2 against 15/2:
+M3 takes a quarter of the tail at balance,
+so the sinks idle low and open up when
+the output common mode rises in overload} 1560 -60 0 0 0.2 0.2 {}
+N 1300 -70 1300 -20 {lab=s2}
+N 1500 -70 1500 -20 {lab=s2}
+N 1300 -20 1400 -20 {lab=s2}
+N 1400 -20 1500 -20 {lab=s2}
+N 1400 -20 1400 110 {lab=s2}
+C {lab_wire.sym} 1400 60 0 0 {name=l29 sig_type=std_logic lab=s2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 140 0 0 {name=MT2[3:0]
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1400 170 1400 220 {lab=vss}
+N 1400 140 1420 140 {lab=vss}
+N 1420 140 1420 220 {lab=vss}
+T {4 uA tail} 1440 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1520 -240 0 1 {name=MLS
 W=4
 L=4
 nf=1
@@ -215,22 +354,17 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 1000 0 1 {name=l49 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 20 970 0 0 {name=l50 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 60 940 0 1 {name=l51 sig_type=std_logic lab=lc}
-C {lab_pin.sym} 60 970 0 1 {name=l52 sig_type=std_logic lab=avdd}
-T {cmc diode, same unit as each fcsum control source} 70 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 970 0 0 {name=RLC
-L=423.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {lab_pin.sym} 360 1000 0 0 {name=l53 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 360 940 0 0 {name=l54 sig_type=std_logic lab=lc}
-C {lab_pin.sym} 340 970 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {same degeneration as the control sources} 390 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 970 0 0 {name=MLR
+N 1500 -270 1500 -400 {lab=avdd}
+N 1500 -240 1480 -240 {lab=avdd}
+N 1480 -240 1480 -400 {lab=avdd}
+N 1500 -210 1500 -180 {lab=ls}
+N 1500 -180 1500 -130 {lab=ls}
+N 1500 -180 1570 -180 {lab=ls}
+N 1570 -180 1570 -240 {lab=ls}
+N 1540 -240 1570 -240 {lab=ls}
+N 1570 -240 1600 -240 {lab=ls}
+C {lab_wire.sym} 1500 -150 0 0 {name=l30 sig_type=std_logic lab=ls}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1620 -240 0 0 {name=MLO[2:0]
 W=4
 L=4
 nf=1
@@ -244,32 +378,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1000 0 1 {name=l56 sig_type=std_logic lab=dref}
-C {lab_pin.sym} 660 970 0 0 {name=l57 sig_type=std_logic lab=dref}
-C {lab_pin.sym} 700 940 0 1 {name=l58 sig_type=std_logic lab=lr}
-C {lab_pin.sym} 700 970 0 1 {name=l59 sig_type=std_logic lab=avdd}
-T {matches the cmc diode} 710 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 970 0 0 {name=RLR
-L=423.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {lab_pin.sym} 1000 1000 0 0 {name=l60 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1000 940 0 0 {name=l61 sig_type=std_logic lab=lr}
-C {lab_pin.sym} 980 970 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {matches the cmc diode} 1030 1010 0 0 0.15 0.15 {}
-C {capa.sym} 1320 970 0 0 {name=Cw_scm
-m=1
-value=5f
-}
-C {lab_pin.sym} 1320 940 0 0 {name=l63 sig_type=std_logic lab=scm}
-C {lab_pin.sym} 1320 1000 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {sense node} 1350 1010 0 0 0.15 0.15 {}
-C {capa.sym} 1640 970 0 0 {name=Cw_vcm
-m=1
-value=5f
-}
-C {lab_pin.sym} 1640 940 0 0 {name=l65 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1640 1000 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {divider tap} 1670 1010 0 0 0.15 0.15 {}
+N 1640 -270 1640 -400 {lab=avdd}
+N 1640 -240 1660 -240 {lab=avdd}
+N 1660 -240 1660 -400 {lab=avdd}
+N 1640 -210 1640 -150 {lab=cmo}
+N 1640 -150 1700 -150 {lab=cmo}
+C {iopin.sym} 1700 -150 0 0 {name=p8 lab=cmo}
+T {4/4 mirror 1:3 to the output
+stage's common-mode sinks} 1680 -300 0 0 0.2 0.2 {}

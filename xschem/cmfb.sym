@@ -31,3 +31,6 @@ T {cmc} 95 14 0 1 0.15 0.15 {}
 B 5 117.5 37.5 122.5 42.5 {name=bias dir=inout}
 L 4 120 40 100 40 {}
 T {bias} 95 34 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=cmo dir=inout}
+L 4 120 60 100 60 {}
+T {cmo} 95 54 0 1 0.15 0.15 {}
