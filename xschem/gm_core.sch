@@ -79,29 +79,15 @@ C {iopin.sym} 650 100 0 1 {name=p9 lab=pb}
 N 480 30 480 140 {lab=t1}
 N 380 140 480 140 {lab=t1}
 N 480 140 580 140 {lab=t1}
-N 480 140 480 170 {lab=t1}
 C {lab_wire.sym} 480 100 0 0 {name=l16 sig_type=std_logic lab=t1}
 N 380 140 380 200 {lab=t1}
 N 580 140 580 200 {lab=t1}
-C {capa.sym} 480 200 0 0 {name=Cw_t1
-m=1
-value=10f
-}
-C {lab_pin.sym} 480 230 0 0 {name=l1 sig_type=std_logic lab=vss}
-T {tail strap} 430 245 0 0 0.15 0.15 {}
 N 1120 30 1120 140 {lab=t2}
 N 1020 140 1120 140 {lab=t2}
 N 1120 140 1220 140 {lab=t2}
-N 1120 140 1120 170 {lab=t2}
 C {lab_wire.sym} 1120 100 0 0 {name=l17 sig_type=std_logic lab=t2}
 N 1020 140 1020 200 {lab=t2}
 N 1220 140 1220 200 {lab=t2}
-C {capa.sym} 1120 200 0 0 {name=Cw_t2
-m=1
-value=10f
-}
-C {lab_pin.sym} 1120 230 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {tail strap} 1070 245 0 0 0.15 0.15 {}
 T {4 x 22.9 k in parallel, 5.7 k a side:
 sets about 60 % of each Gm, 1.41 wide
 for area (match) and a small head error} 650 180 0 0 0.2 0.2 {}
@@ -135,44 +121,16 @@ mult=1
 C {lab_pin.sym} 1240 230 0 1 {name=l6 sig_type=std_logic lab=vss}
 N 380 260 380 290 {lab=s1p}
 N 380 290 380 370 {lab=s1p}
-N 380 290 300 290 {lab=s1p}
 C {lab_wire.sym} 380 340 0 0 {name=l18 sig_type=std_logic lab=s1p}
-C {capa.sym} 300 320 0 0 {name=Cw_s1p
-m=1
-value=5f
-}
-C {lab_pin.sym} 300 350 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {source strap} 315 335 0 0 0.15 0.15 {}
 N 580 260 580 290 {lab=s1n}
 N 580 290 580 370 {lab=s1n}
-N 580 290 660 290 {lab=s1n}
 C {lab_wire.sym} 580 340 0 0 {name=l19 sig_type=std_logic lab=s1n}
-C {capa.sym} 660 320 0 0 {name=Cw_s1n
-m=1
-value=5f
-}
-C {lab_pin.sym} 660 350 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {source strap} 675 335 0 0 0.15 0.15 {}
 N 1020 260 1020 290 {lab=s2p}
 N 1020 290 1020 370 {lab=s2p}
-N 1020 290 940 290 {lab=s2p}
 C {lab_wire.sym} 1020 340 0 0 {name=l20 sig_type=std_logic lab=s2p}
-C {capa.sym} 940 320 0 0 {name=Cw_s2p
-m=1
-value=5f
-}
-C {lab_pin.sym} 940 350 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {source strap} 955 335 0 0 0.15 0.15 {}
 N 1220 260 1220 290 {lab=s2n}
 N 1220 290 1220 370 {lab=s2n}
-N 1220 290 1300 290 {lab=s2n}
 C {lab_wire.sym} 1220 340 0 0 {name=l21 sig_type=std_logic lab=s2n}
-C {capa.sym} 1300 320 0 0 {name=Cw_s2n
-m=1
-value=5f
-}
-C {lab_pin.sym} 1300 350 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {source strap} 1315 335 0 0 0.15 0.15 {}
 C {iopin.sym} 260 400 0 1 {name=p3 lab=inp}
 N 260 400 340 400 {lab=inp}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 400 0 0 {name=M1P[3:0]
@@ -260,18 +218,4 @@ N 1220 430 1220 580 {lab=sump}
 N 380 580 1220 580 {lab=sump}
 N 1220 580 1500 580 {lab=sump}
 C {iopin.sym} 1500 580 0 0 {name=p7 lab=sump}
-C {capa.sym} 1420 470 2 0 {name=Cw_sumn
-m=1
-value=20f
-}
-N 1420 500 1420 520 {lab=sumn}
-C {lab_pin.sym} 1420 440 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {capa.sym} 1420 640 0 0 {name=Cw_sump
-m=1
-value=20f
-}
-N 1420 580 1420 610 {lab=sump}
-N 1420 670 1420 700 {lab=vss}
-T {long nets to fcsum} 1300 625 0 0 0.15 0.15 {}
-N 300 700 1420 700 {lab=vss}
 C {iopin.sym} 300 700 0 1 {name=p2 lab=vss}

@@ -1,0 +1,38 @@
+"""Render the built gm_core GDS to a PNG for the README (run with $PYTHON_EXE, which has klayout)."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+# Layers hidden from the picture: they cover the whole cell and hide the devices.
+HIDDEN = {"areaid", "hvi", "hvtp", "pwell", "nsdm", "psdm", "npc", "licon", "mcon", "via", "via2"}
+
+
+def main(gds, png, width=1600):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        name = props.name.split(".")[0].strip().lower()
+        if props.source_layer < 0 or name in HIDDEN:
+            props.visible = False
+        view.set_layer_properties(layers, props)
+        layers.next()
+
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 1, 1, 0, box, False)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: png.py LAYOUT.gds OUT.png")
+    main(sys.argv[1], sys.argv[2])
