@@ -203,3 +203,37 @@ so span_low and span_high are met, but the amplifier is latched at a rail (gain 
 calib at ss with bridge_offset_mv at -30 and 30). It is the latch of the amplifier at the upper
 rail above, and the code comes out right only because every decision goes one way. These two rows
 cannot tell the two cases apart.
+
+Layout of gm_core drew no contacts
+----------------------------------
+
+The first run of the layout script wrote metal but no via, tap or well ring, and Magic still
+exited cleanly. The script had switched Magic to ``units microns``, while the kit's contact and
+well procs (``sky130::via1_draw``, ``mcon_draw``, ``mvnwell_draw``) convert the box from internal
+units themselves. Every box then read as far below the minimum, and each proc printed a warning and
+drew nothing. The script now keeps Magic's default units, checks the size of every contact box
+before it calls the kit's proc, and exits with an error, so ``make layout`` fails.
+
+The kit's device generators draw at the origin
+----------------------------------------------
+
+Called directly in the top cell, ``sky130::sky130_fd_pr__pfet_g5v0d10v5_draw`` and the resistor's
+draw proc put every device at (0, 0) whatever the box. Each unit is therefore made once as a cell
+of its own through ``magic::gencell_create``, and the script places instances of it.
+
+P-diffusion too far from a well tap
+-----------------------------------
+
+With a tap ring only around each island of the input pairs, Magic's full rules found 48 places
+where p-diffusion lies 15 um or more from an n-tap (LU.3). The fingers are 40 um tall and an island
+is 51 um wide, so the middle of the inner units is out of reach from the ring. A tap column now
+splits every island in the middle, strapped to the island's tail like the ring, and the rule holds.
+
+Noise row of gm_core held on the schematic
+------------------------------------------
+
+With fcsum and bias listed as cells of the analog configuration of gm_core, signoff simulated the
+extracted gm_core but reported the noise row as met on the schematic only (42.2 nV/rtHz at ff), and
+failed it, because those two cells have no layout. They are only the testbench's load and bias there.
+They now enter that configuration as their schematics' netlists (``[spice] include``), and they are
+signed off in the models configuration, where gm_core is also simulated as extracted.

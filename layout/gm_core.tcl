@@ -74,6 +74,10 @@ proc strips {l} {
     return [list [expr {-$pitch}] 0.0 $pitch]
 }
 
+proc diffusion_edge {l} {
+    return [expr {$l + 0.29 + 0.145}]
+}
+
 proc gate_pads {l w side} {
     set pitch [expr {$l + 0.29}]
     if {$side > 0} {
@@ -158,7 +162,7 @@ proc bus {layer band x0 x1} {
 # the islands are split by an n-tap column, since no p-diffusion may lie 15 um or more from a tap
 set unit_pitch 5.0
 set tap_gap 1.0
-set island_ring_x [expr {4.5 * $unit_pitch + $tap_gap + 2.035 + 0.9}]
+set island_ring_x [expr {4.5 * $unit_pitch + $tap_gap + [diffusion_edge $pair_l] + 0.9}]
 set island_pitch [expr {2 * $island_ring_x + 2 * 0.415 + 3.0}]
 set island_ring_y 21.2
 # units left to right in each island; the well of an island is its pair's tail
@@ -224,7 +228,7 @@ foreach island $islands i {0 1 2 3} {
 # tails: two rows, each the other turned by 180 degrees about the centre
 set tail_pitch 15.8
 set tail_y 37.2
-set tail_ring_x [expr {5 * 15.8 + 7.435 + 0.9}]
+set tail_ring_x [expr {5 * $tail_pitch + [diffusion_edge $tail_l] + 0.9}]
 set tail_ring_dy 9.7
 # fingers left to right, two a unit around a shared avdd strip; b is the reference diode
 set row_a {dummy 1 2 1 2 1 2 1 2 1 b b 2 1 2 1 2 1 2 1 2 dummy}
@@ -268,9 +272,13 @@ foreach row [list $row_a $row_b] yc [list $tail_y [expr {-$tail_y}]] side {1 -1}
 
 # degeneration: two banks of ten bars, each the other's mirror, dummies outside
 set bank_x 144.86
-set bar_pitch 1.89
 set bank_order {dummy 1p 1n 2p 2n 2n 2p 1n 1p dummy}
-set head_top {48.945 51.05}
+
+# bank geometry as the generator draws it, about the bank's origin
+set bar_pitch 1.89
+set head {48.945 51.05}
+set guard_x 9.775
+set guard_outer 9.86
 set bank_band(t1)  {52.5 53.5}
 set bank_band(t2)  {54.5 55.5}
 set bank_band(s1p) {-53.5 -52.5}
@@ -282,24 +290,23 @@ foreach xb [list [expr {-$bank_x}] $bank_x] {
     place $resistor_bank $xb 0
 
     # guard ring strapped on its long sides, which are vss
-    foreach dx {-9.775 9.775} {
+    foreach dx [list [expr {-$guard_x}] $guard_x] {
         mcon [expr {$xb + $dx - 0.085}] -51.0 [expr {$xb + $dx + 0.085}] 51.0
     }
 
     for {set i 0} {$i < 10} {incr i} {
         set x [expr {$xb + ($i - 4.5) * $bar_pitch}]
         set role [lindex $bank_order $i]
-        lassign $head_top h0 h1
+        lassign $head h0 h1
         if {$role eq "dummy"} {
-            set edge [expr {$i == 0 ? $xb - 9.8 : $xb + 9.8}]
+            set edge [expr {$i == 0 ? $xb - $guard_x : $xb + $guard_x}]
             foreach sign {1 -1} {
-                rect metal1 [expr {min($x, $edge)}] [expr {$sign * 49.2}] \
-                            [expr {max($x, $edge)}] [expr {$sign * 50.8}]
+                rect metal1 [expr {min($x, $edge)}] [expr {$sign * ($h0 + 0.25)}] \
+                            [expr {max($x, $edge)}] [expr {$sign * ($h1 - 0.25)}]
             }
             continue
         }
-        set g [string index $role 0]
-        set top $bank_band(t$g)
+        set top $bank_band(t[string index $role 0])
         set bottom $bank_band(s$role)
         rect metal1 [expr {$x - 0.3}] $h0 [expr {$x + 0.3}] [lindex $top 1]
         via1 [expr {$x - 0.13}] [expr {[lindex $top 0] + 0.2}] [expr {$x + 0.13}] [expr {[lindex $top 1] - 0.2}]
@@ -357,7 +364,7 @@ foreach name [array names bank_band] {
 # ports, in the schematic's order
 lassign $row_a_band(avdd) y0 y1
 pin avdd metal2 -2.0 $y0 2.0 $y1
-pin vss metal1 [expr {-$bank_x - 9.86}] -10.0 [expr {-$bank_x - 9.69}] 10.0
+pin vss metal1 [expr {-$bank_x - $guard_outer}] -10.0 [expr {-$bank_x - $guard_x + 0.085}] 10.0
 foreach name {inp inn fbp fbn} {
     lassign $gate_band($name) y0 y1
     pin $name metal2 [expr {-$channel_in}] $y0 [expr {-$channel_in + 1.0}] $y1
