@@ -70,3 +70,76 @@ results table cites.
        branch at most 8 uA a side.
      - noise row, noise bench met at tt, ss and ff (32.7, 30.8 and 33.9 nV/rtHz on the schematic;
        gm_core's input devices are 1024 um2 each, the sinks 2000 um2)
+
+Second round
+------------
+
+The first cut was simulated at the three corners and with four fixed-seed mismatch samples, and a
+second reading of the plan worked further cases through it by hand. The measured failures (DR8 to DR11)
+and the cases found by reading (DR12 to DR15) changed the plan, and the fixes below are built. No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR8
+     - At ss, -40 C and +-20 mV the first trials railed one output while the class-A sink held the
+       other near 1.2 V. The output common mode rose to 2.09 V, the taps to 1.67 V, Gm2 was cut off
+       and the search ran to code 1023 or 0.
+     - blocks the function
+     - Each driver is limited to 2.5 times its quiescent current and part of the sinks follows a second
+       common-mode path, so the outputs clip evenly about vcm and Gm2 keeps its current.
+     - recover rows (both directions, every corner, four samples, avdd 2.77 V); residual_mismatch
+       and function_mismatch rows
+   * - DR9
+     - A mismatch sample at tt read a gain of 98.7. The transconductors followed their own tails
+       through 2 um2 degeneration resistors.
+     - misses a row
+     - 5.7 kohm of 1.41 um wide degeneration a side, 18-unit tails of 119 um2 each, common-centroid
+       gm_core.
+     - function_mismatch row
+   * - DR10
+     - The por's avdd detector followed a threshold voltage (trips 2.31, 2.65 and 2.00 V at tt, ss and
+       ff), so on a slow ramp the trim was made near 2.1 V at ff, where the tails starve, and a 5 %
+       move of a 4.5 mV offset was kept as 225 uV at 3.6 V.
+     - misses a row
+     - The por compares 0.435 of avdd with vref/2: rising trip 2.80 to 2.95 V over the corners and
+       four samples, about 30 mV of hysteresis.
+     - por_avdd_trip and por_avdd_fall rows; supply_move row; calib-supply-step record
+   * - DR11
+     - With vref arriving last over 10 ms the trim ended at about 2.32 V of vref. The part of the
+       correction that cancels the amplifier's own offset then grew by 2.5/2.32 and left about
+       0.35 mV.
+     - misses a row
+     - A hold input joins rst_n in the search's reset synchroniser. vref must be within 0.2 % of its
+       final value when rst_n rises, or hold must cover it.
+     - hold_residual row (vref over 1 ms); calib-late-vref record (10 ms)
+   * - DR12
+     - A dvdd detector near 1.4 V at tt would trip near 1.61 V at ss and -40 C, and with hysteresis
+       above the ss supply of 1.62 V, so rst_n would never rise.
+     - blocks the function
+     - One-sided dvdd trip at most 1.50 V at ss and -40 C including about 50 mV of hysteresis.
+     - por_dvdd_trip and por_dvdd_dip rows; startup and startup_order rows
+   * - DR13
+     - A calibration with avdd held at 2.80 V does not run when the rising trip sits above 2.80 V.
+     - misses a row
+     - Calibrate at 2.96 V, above the highest rising trip, then raise avdd to 3.6 V; the supply move
+       itself is a short bench from 2.77 to 3.6 V.
+     - supply_move row; calib-supply-step record
+   * - DR14
+     - The two new residual terms were taken from a 36 uV margin, so the budget summed to 161.6 uV.
+     - degrades margin
+     - Supply move at most 15 uV, vref within 0.2 % (9 uV), 12 uV left for settling.
+     - supply_move row; hold_residual row
+   * - DR15
+     - The revised runs came to 41 to 46 minutes of CI on 8 cores.
+     - degrades margin
+     - calib ends 100 us after its step, vref rises over 1 ms in calib_hold, and the 10 ms case, the
+       2.96 V calibration and the crossings are make targets.
+     - the time of the CI run in the README
