@@ -5,7 +5,8 @@
 .param vref_v=2.5 arm=5k
 .param supply_v=0
 .param dir=1
-.param avdd_v={supply_v > 0 ? supply_v : vdd}
+.param vdd_corner={vdd}
+.param avdd_v={supply_v > 0 ? supply_v : vdd_corner}
 .param delta={dir*20e-3/vref_v}
 .param t_back=400u
 

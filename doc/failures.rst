@@ -184,6 +184,10 @@ move, so the gain must hold within about 0.07% from the falling trip to 3.6 V. T
 amplifier. Note that a supply bench with the DAC at a fixed code and no bridge signal cannot see
 this term. It needs a bridge offset of 20 mV with its matching code as well.
 
+These runs used the first cut of the amplifier. After the redesign the gain at 3.6 V is 99.93 to
+99.96 V/V and the nominal move at +-20 mV is 3.5 uV at most (calib-supply-step at tt, ss and ff,
+recorded runs).
+
 Mismatch sample 4 latched at avdd 2.96 V
 ----------------------------------------
 
@@ -192,8 +196,9 @@ With mismatch sample 4 at tt and avdd at 2.96 V, both outputs sit at the upper r
 bridge offset of 0.6 mV, and to an end code with the amplifier at a rail at -20 and +20 mV
 (calib-supply-step, tt, sample 4). At 3.3 V the same sample calibrates at 0.6 mV (calib with four
 samples, tt) and at +20 mV, but latches at -20 mV (calib-late-vref, tt, sample 4). Where it
-calibrates it reads a gain of 107 V/V. The cause is not isolated. The clipping recovery that the
-architecture asks of the amplifier should cover the latch, and it is open there.
+calibrates it reads a gain of 107 V/V. This was the first cut's latch at the upper rail with its
+gain spread, both described above. With the redesigned amplifier every sample calibrates at 2.96 V
+and through the 10 ms reference at tt, with gains of 99.97 to 100.08 V/V (recorded runs).
 
 Beyond the span at ss
 ---------------------
@@ -202,7 +207,8 @@ At ss (-40 C) and bridge offsets of -30 and +30 mV, calib ends at codes 0 and 10
 so span_low and span_high are met, but the amplifier is latched at a rail (gain 0.07 and 0.03 V/V,
 calib at ss with bridge_offset_mv at -30 and 30). It is the latch of the amplifier at the upper
 rail above, and the code comes out right only because every decision goes one way. These two rows
-cannot tell the two cases apart.
+cannot tell the two cases apart, so a span_gain row now also asks for the gain to the 5 mV step after
+such a calibration (99.92 to 99.95 V/V at the three corners, sign-off run).
 
 Layout of gm_core drew no contacts
 ----------------------------------
@@ -237,3 +243,12 @@ extracted gm_core but reported the noise row as met on the schematic only (42.2 
 failed it, because those two cells have no layout. They are only the testbench's load and bias there.
 They now enter that configuration as their schematics' netlists (``[spice] include``), and they are
 signed off in the models configuration, where gm_core is also simulated as extracted.
+
+Current from dvdd into an unpowered avdd
+----------------------------------------
+
+With dvdd up and avdd held at 0, the IP pushes 14.5, 7.2 and 148 uA out of the avdd pin at tt, ss
+and ff (startup bench, 10 us ramp, read before avdd rises). One level shifter alone with its input
+high gives 14.7 uA at tt: its input NMOS, driven at its source, charges a node whose PMOS drain is
+then forward-biased into an n-well at avdd = 0. No row covers it and it is not fixed. The supplies
+may arrive in any order, so the level shifter needs an input stage that blocks this path.
