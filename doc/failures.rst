@@ -92,14 +92,24 @@ Offset moved by the supply
 
 The supply bench found the amplifier's own offset moving by up to 60 uV between avdd 3.6 and 2.77 V
 over four mismatch samples. The offset was mostly current mismatch in the folded stage divided by Gm,
-and Gm followed avdd. The sinks' degeneration resistors (27 um2, the largest term) are now eight 223
-um2 units a side, which cut the offsets from about 2.5 mV to 0.6 mV. The input pairs' n-wells are
-tied to their tails, because the slope factor of a pair with its well at avdd changed by about 6 %
-over the range. The bias cell's outputs are cascoded. What is left comes from the tail current, which
-still moves 6 % over the range (3.5 % in the constant-gm core, the rest in the tails). A cascoded
-core held it to 0.6 % at tt and ff but moved 9 % at ss and 2.77 V, and longer core devices gained
-nothing, so the worst move is still 28 uV (ss, four samples) against the 15 uV limit. The row is
-listed as open.
+and Gm followed avdd. Attempts, in the order made (supply bench, four samples, tt, ss and ff):
+
+1. The sinks' degeneration resistors (27 um2, the largest term) became eight 223 um2 units a side,
+   which cut the offsets from about 2.5 mV to 0.6 mV and the move with them.
+2. The input pairs' n-wells were tied to their tails, because the slope factor of a pair with its
+   well at avdd changed by about 6 % over the range.
+3. The bias cell's outputs were cascoded.
+4. The bias cell's constant-gm core was cascoded. It held the current to 0.6 % at tt and ff but
+   moved it by 9 % at ss and 2.77 V, where the cascodes run out of headroom, so it was taken out.
+5. Longer devices in the core gained nothing.
+6. The amplifier's redesign (18-unit tails, degeneration of 5.7 kOhm a side) left 28.3 uV at ss on
+   the schematic and 22.7 uV at ss, sample 4, with gm_core extracted (sign-off run).
+
+What is left follows the tail current, which still moves about 6 % over the range: about 3.5 % in
+the constant-gm core's NMOS branch and about 2.8 % from channel-length modulation in the tails,
+whose drains follow avdd. The core's PMOS branch moves about 1.8 %, so fed from it the tails would
+move about 4.6 % by the sum, and the offset by about 17 uV if it scales with the current (an
+estimate, not run). The row is listed as open with its figure.
 
 Wrong decisions at ff
 ---------------------

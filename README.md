@@ -85,7 +85,7 @@ and every other block from its schematic with estimated wire loads.
 | residual offset, model over mismatch; model against transistors | | not built yet | |
 | logic bench, reset test and flow | | not built yet | |
 | *project rows* | | | |
-| overload recovery, four samples, also at avdd 2.77 V | ≤ 40 µs | 32.3 µs | ss, sample 1 |
+| overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 32.6 µs | ss, nominal, −45 mV trial |
 | Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.995 | ss, 2.77 V |
 | offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 22.7 µV (open) | ss, sample 4 |
 | residual after hold, vref rising over 1 ms | ≤ 150 µV | 12.6 µV | ff, +20 mV |
@@ -144,7 +144,8 @@ Run the project's tests, which are the sign-off of every configuration in `signo
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step` and `make calib-late-vref` make the recorded runs.
-@@CITIME@@
+On a clean clone with an empty HOME, `.ci/run` took 15 min 14 s on 8 cores (103 CPU-minutes, the
+run "sign-off").
 
 ## Layout of the repository
 
