@@ -34,12 +34,14 @@ build/layout/gm_core.gds: layout/gm_core.tcl
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
 
-# what CI checks: the sign-off of every configuration in signoff/, each to its verdict
+# what CI checks: the sign-off of every configuration in signoff/, each to its verdict, then the
+# benches' own measurements on signals with known answers
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== bench measurements"; python3 tests/measure.py || status=1; exit $$status
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow

@@ -17,6 +17,10 @@ Rhold hold 0 200
 .control
 save avdd dvdd vref done outp outn inp inn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vavdd#branch vdvdd#branch
 tran 0.2u 1.85m 0 1u
+let t_avdd = -1
+let t_done = 1
+let vout_trim = 100
+let vout_step = 100
 meas tran t_avdd when v(avdd)=2.997 rise=1
 meas tran t_done when v(done)=0.8 rise=1
 let vout = v(outp) - v(outn)
@@ -37,8 +41,12 @@ let residual_uv = abs(vout_trim) / gain * 1e6
 let correction = 2.5 * (2 * code - 1023 + 1) / 1024 / 100
 let offset_before_uv = (vout_trim / gain + correction) * 1e6
 let idd_ua = -(i_avdd + i_dvdd) * 1e6
-if t_done gt 1.55e-3
-  echo "calib: done rose at $&t_done, after the trimmed window opens"
+if t_avdd < 0 | t_done gt 1.55e-3
+  echo "calib: avdd never valid, or done rose at $&t_done, after the trimmed window opens"
+  quit 1
+end
+if abs(vout_trim) > 10 | abs(vout_step) > 10
+  echo "calib: output not measured"
   quit 1
 end
 print code

@@ -23,11 +23,19 @@ Rhold holds hold 200
 .control
 save avdd dvdd vref hold done outp outn sp xip.rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 run
+let t_hold = -1
+let t_done = 1
+let t_stepped = -1
+
 * por release, printed only: a late rst_n just starts the search later
 meas tran t_rst when v(xip.rst_n)=0.8 rise=1
 meas tran t_hold when v(hold)=0.8 fall=1
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_stepped when v(sp)=2.5m rise=1
+if t_hold < 0 | t_stepped < 0 | t_done > t_stepped
+  echo "calib_hold: hold never fell, the step never came or done never rose before it"
+  quit 1
+end
 
 * windows from the measured step, since the timing follows vref_ramp_ms
 let trim_from = t_stepped - 150u

@@ -21,6 +21,10 @@ Rhold hold 0 200
 .control
 save avdd dvdd vref done outp outn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 tran 0.2u 2.1m 0 1u
+let t_done = 1
+let vout_cal = 100
+let vout_trim = 100
+let vout_step = 100
 meas tran t_done when v(done)=0.8 rise=1
 let vout = v(outp) - v(outn)
 meas tran vout_cal avg vout from=1.45m to=1.55m
@@ -41,6 +45,10 @@ let shift_uv = (vout_trim - vout_cal) / gain * 1e6
 
 if t_done gt 1.4e-3
   echo "calib_supply_step: done rose at $&t_done, after the window at 2.96 V opens"
+  quit 1
+end
+if abs(vout_cal) > 10 | abs(vout_trim) > 10 | abs(vout_step) > 10
+  echo "calib_supply_step: output not measured"
   quit 1
 end
 print code

@@ -27,6 +27,8 @@ tran 1u 2.8m 0 2u
 let vout = v(outp) - v(outn)
 let vo_max = -10
 let vo_min = 10
+let vo_high = 10
+let vo_low = 10
 meas tran vo_max max vout from=600u to=2.6m
 meas tran vo_min min vout from=600u to=2.6m
 meas tran vo_high avg vout from=500u to=600u

@@ -262,3 +262,12 @@ and ff (startup bench, 10 us ramp, read before avdd rises). One level shifter al
 high gives 14.7 uA at tt: its input NMOS, driven at its source, charges a node whose PMOS drain is
 then forward-biased into an n-well at avdd = 0. No row covers it and it is not fixed. The supplies
 may arrive in any order, so the level shifter needs an input stage that blocks this path.
+
+A bench that printed nothing instead of refusing
+------------------------------------------------
+
+With outn missing from the deck, the supply bench's checks referred to measures that had failed, so
+ngspice skipped the ``if`` with an error, printed no figure and exited 0 (measurement test
+``supply_no_outn``). The sign-off fails a missing figure, so nothing passed, but the bench did not
+refuse the input itself. Its measures now start from values that fail the checks. calib, calib_hold
+and calib_supply_step had the same pattern and were changed the same way before their cases ran.

@@ -1,0 +1,29 @@
+* calib_hold measurement: hold falls at 1.35 ms, done at 2.5 ms, code 1023, 1.5 mV below zero, gain 100.2
+* bench: calib_hold
+* expect: code = 1023 +- 0
+* expect: hold_to_done_ms = 1.15 +- 0.0005
+* expect: gain = 100.2 +- 0.001
+* expect: residual_uv = 14.9701 +- 0.001
+.subckt fakeip vss
+Vrst rst_n vss pwl(0 0 200u 0 200.01u 1.8)
+.ends
+Xip 0 fakeip
+Vavdd avdd 0 3.3
+Vdvdd dvdd 0 1.8
+Vref vref 0 2.5
+Vsp sp 0 pwl(0 0 2.85m 0 2.85001m 5m)
+V9 code9 0 1.8
+V8 code8 0 1.8
+V7 code7 0 1.8
+V6 code6 0 1.8
+V5 code5 0 1.8
+V4 code4 0 1.8
+V3 code3 0 1.8
+V2 code2 0 1.8
+V1 code1 0 1.8
+V0 code0 0 1.8
+Voutn outn 0 1.25
+Voutp outp outn pwl(0 -1.5m 2.85m -1.5m 2.86m 0.4995 2.95m 0.4995)
+.tran 0.2u 2.95m 0 1u
+Vhold hold 0 pwl(0 1.8 1.35m 1.8 1.350005m 0)
+Vdone done 0 pwl(0 0 2.5m 0 2.50001m 1.8)

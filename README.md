@@ -125,7 +125,7 @@ resistors are two mirrored banks ordered 1p 1n 2p 2n 2n 2p 1n 1p between dummies
 ## Tools
 
 The project needs ngspice 45 (with XSPICE d_cosim), xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Python 3 with the klayout module (for the layout picture), GNU make and the sky130A PDK under
+Python 3 (for the measurement tests, and with the klayout module for the layout picture), GNU make and the sky130A PDK under
 `$PDK_ROOT`. Sign-off is done by the `signoff` command, which runs the benches at every corner and
 holds each figure to the locked limits, and for gm_core also runs DRC, LVS and extraction. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -138,9 +138,15 @@ the trim code, the residual offset in µV and the gain:
 
     make calib
 
-Run the project's tests, which are the sign-off of every configuration in `signoff/`:
+Run the project's tests, which are the sign-off of every configuration in `signoff/` and then the
+tests of the benches' own measurements:
 
     make test
+
+Each measurement test (`tests/measure.py`) runs a bench's `.control` block unchanged on a case in
+`tests/cases/measure/`, where sources stand in for the circuit with a known answer (for example a
+two-pole loop of known phase margin, a 10 kΩ resistor's noise, a glitch after the recovery), and
+some cases feed a broken input that the bench must refuse.
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step` and `make calib-late-vref` make the recorded runs.
@@ -158,5 +164,5 @@ run "sign-off").
 | `benches/` | ngspice decks and their shared fixtures |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the corners of the crossing runs |
-| `tests/` | the planted faults |
+| `tests/` | the planted faults, and the measurement tests with their cases |
 | `doc/` | design review, design failures, recorded runs, crossings, the layout picture |
