@@ -4,53 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 1 {name=p1 lab=dvdd}
-C {iopin.sym} -400 20 0 1 {name=p2 lab=avdd}
-C {iopin.sym} -400 40 0 1 {name=p3 lab=vss}
-C {iopin.sym} -400 60 0 1 {name=p4 lab=in}
-C {iopin.sym} -400 80 0 1 {name=p5 lab=out}
-C {iopin.sym} -400 100 0 1 {name=p6 lab=outb}
-T {input pair} 0 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 90 0 0 {name=MN1
-W=4
-L=0.5
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 60 60 0 1 {name=l1 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 90 0 0 {name=l2 sig_type=std_logic lab=in}
-C {lab_pin.sym} 60 120 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 90 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gate on in, short and wide to beat the pfet at dvdd 1.62 V ss} 70 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 90 0 0 {name=MN2
-W=4
-L=0.5
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 380 60 0 1 {name=l5 sig_type=std_logic lab=na}
-C {lab_pin.sym} 340 90 0 0 {name=l6 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} 380 120 0 1 {name=l7 sig_type=std_logic lab=in}
-C {lab_pin.sym} 380 90 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {source-driven by in, saves an inverter on dvdd} 390 130 0 0 0.15 0.15 {}
-T {cross-coupled load} 0 220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 310 0 0 {name=MP1
+T {lshift: dvdd to avdd level shifter} 0 -420 0 0 0.5 0.5 {}
+C {iopin.sym} 360 30 0 0 {name=p1 lab=dvdd}
+C {iopin.sym} 0 -240 0 1 {name=p2 lab=avdd}
+C {iopin.sym} 0 280 0 1 {name=p3 lab=vss}
+C {iopin.sym} 440 230 0 1 {name=p4 lab=in}
+C {iopin.sym} 980 -40 0 0 {name=p5 lab=out}
+C {iopin.sym} -20 -40 0 1 {name=p6 lab=outb}
+N 0 -240 940 -240 {lab=avdd}
+N 0 280 940 280 {lab=vss}
+T {cross-coupled load} 300 -340 0 0 0.3 0.3 {}
+T {weak so the nfets win at ff 3.6 V} 300 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -140 0 1 {name=MP2
 W=0.42
 L=1
 nf=1
@@ -64,12 +29,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 340 0 1 {name=l9 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 310 0 0 {name=l10 sig_type=std_logic lab=na}
-C {lab_pin.sym} 60 280 0 1 {name=l11 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 60 310 0 1 {name=l12 sig_type=std_logic lab=avdd}
-T {weak so the nfets win at ff 3.6 V} 70 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 310 0 0 {name=MP2
+N 300 -240 300 -170 {lab=avdd}
+N 300 -140 280 -140 {lab=avdd}
+N 280 -140 280 -240 {lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -140 0 0 {name=MP1
 W=0.42
 L=1
 nf=1
@@ -83,13 +46,71 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 380 340 0 1 {name=l13 sig_type=std_logic lab=na}
-C {lab_pin.sym} 340 310 0 0 {name=l14 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 380 280 0 1 {name=l15 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 380 310 0 1 {name=l16 sig_type=std_logic lab=avdd}
-T {weak so the nfets win at ff 3.6 V} 390 350 0 0 0.15 0.15 {}
-T {output inverters} 0 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 530 0 0 {name=MP3
+N 620 -240 620 -170 {lab=avdd}
+N 620 -140 640 -140 {lab=avdd}
+N 640 -140 640 -240 {lab=avdd}
+N 340 -140 400 -140 {lab=nb}
+N 400 -140 400 -80 {lab=nb}
+N 400 -80 620 -80 {lab=nb}
+N 580 -140 520 -140 {lab=na}
+N 520 -140 520 -60 {lab=na}
+N 300 -60 520 -60 {lab=na}
+N 300 -110 300 -60 {lab=na}
+N 300 -60 300 -40 {lab=na}
+N 300 -40 300 0 {lab=na}
+N 620 -110 620 -80 {lab=nb}
+N 620 -80 620 -40 {lab=nb}
+N 620 -40 620 0 {lab=nb}
+C {lab_wire.sym} 260 -40 0 0 {name=l1 sig_type=std_logic lab=na}
+C {lab_wire.sym} 660 -40 0 1 {name=l2 sig_type=std_logic lab=nb}
+T {input pair} 330 50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 30 0 1 {name=MN2
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {source-driven by in,
+saves an inverter on dvdd} 330 85 0 0 0.2 0.2 {}
+N 300 30 280 30 {lab=vss}
+N 280 30 280 280 {lab=vss}
+N 340 30 360 30 {lab=dvdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 30 0 0 {name=MN1
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {gate on in, short and wide
+to beat the pfet at dvdd 1.62 V ss} 330 125 0 0 0.2 0.2 {}
+N 620 60 620 280 {lab=vss}
+N 620 30 640 30 {lab=vss}
+N 640 30 640 280 {lab=vss}
+N 300 60 300 180 {lab=in}
+N 300 180 440 180 {lab=in}
+N 440 180 520 180 {lab=in}
+N 520 180 520 30 {lab=in}
+N 520 30 580 30 {lab=in}
+N 440 180 440 230 {lab=in}
+T {output inverters} 760 -340 0 0 0.3 0.3 {}
+T {drive tens of fF of switch gates} 760 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 -110 0 1 {name=MP4
 W=2
 L=0.5
 nf=1
@@ -103,12 +124,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 560 0 1 {name=l17 sig_type=std_logic lab=out}
-C {lab_pin.sym} 20 530 0 0 {name=l18 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 60 500 0 1 {name=l19 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 60 530 0 1 {name=l20 sig_type=std_logic lab=avdd}
-T {drives tens of fF of switch gates} 70 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 530 0 0 {name=MN3
+N 100 -240 100 -140 {lab=avdd}
+N 100 -110 80 -110 {lab=avdd}
+N 80 -110 80 -240 {lab=avdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 30 0 1 {name=MN4
 W=1
 L=0.5
 nf=1
@@ -122,12 +141,19 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 380 500 0 1 {name=l21 sig_type=std_logic lab=out}
-C {lab_pin.sym} 340 530 0 0 {name=l22 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 380 560 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 530 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {drives tens of fF of switch gates} 390 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 530 0 0 {name=MP4
+N 100 60 100 280 {lab=vss}
+N 100 30 80 30 {lab=vss}
+N 80 30 80 280 {lab=vss}
+N 140 -110 180 -110 {lab=na}
+N 180 -110 180 -40 {lab=na}
+N 180 -40 180 30 {lab=na}
+N 180 30 140 30 {lab=na}
+N 300 -40 220 -40 {lab=na}
+N 220 -40 180 -40 {lab=na}
+N 100 -80 100 -40 {lab=outb}
+N 100 -40 100 0 {lab=outb}
+N 100 -40 -20 -40 {lab=outb}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -110 0 0 {name=MP3
 W=2
 L=0.5
 nf=1
@@ -141,12 +167,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 700 560 0 1 {name=l25 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 660 530 0 0 {name=l26 sig_type=std_logic lab=na}
-C {lab_pin.sym} 700 500 0 1 {name=l27 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 700 530 0 1 {name=l28 sig_type=std_logic lab=avdd}
-T {drives tens of fF of switch gates} 710 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 530 0 0 {name=MN4
+N 860 -240 860 -140 {lab=avdd}
+N 860 -110 880 -110 {lab=avdd}
+N 880 -110 880 -240 {lab=avdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 30 0 0 {name=MN3
 W=1
 L=0.5
 nf=1
@@ -160,22 +184,29 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 500 0 1 {name=l29 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 980 530 0 0 {name=l30 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1020 560 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 530 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {drives tens of fF of switch gates} 1030 570 0 0 0.15 0.15 {}
-C {capa.sym} 1320 530 0 0 {name=Cw_na
+N 860 60 860 280 {lab=vss}
+N 860 30 880 30 {lab=vss}
+N 880 30 880 280 {lab=vss}
+N 820 -110 780 -110 {lab=nb}
+N 780 -110 780 -40 {lab=nb}
+N 780 -40 780 30 {lab=nb}
+N 780 30 820 30 {lab=nb}
+N 620 -40 700 -40 {lab=nb}
+N 700 -40 780 -40 {lab=nb}
+N 860 -80 860 -40 {lab=out}
+N 860 -40 860 0 {lab=out}
+N 860 -40 980 -40 {lab=out}
+N 220 -40 220 140 {lab=na}
+C {capa.sym} 220 170 0 1 {name=Cw_na
 m=1
 value=2f
 }
-C {lab_pin.sym} 1320 500 0 0 {name=l33 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1320 560 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {internal latch node} 1350 570 0 0 0.15 0.15 {}
-C {capa.sym} 1640 530 0 0 {name=Cw_nb
+N 220 200 220 280 {lab=vss}
+N 700 -40 700 140 {lab=nb}
+C {capa.sym} 700 170 0 0 {name=Cw_nb
 m=1
 value=2f
 }
-C {lab_pin.sym} 1640 500 0 0 {name=l35 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1640 560 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {internal latch node} 1670 570 0 0 0.15 0.15 {}
+N 700 200 700 280 {lab=vss}
+T {internal latch node,
+wire load} 715 205 0 0 0.2 0.2 {}
