@@ -103,7 +103,7 @@ and Gm followed avdd. Attempts, in the order made (supply bench, four samples, t
    moved it by 9 % at ss and 2.77 V, where the cascodes run out of headroom, so it was taken out.
 5. Longer devices in the core gained nothing.
 6. The amplifier's redesign (18-unit tails, degeneration of 5.7 kOhm a side) left 28.3 uV at ss on
-   the schematic and 22.7 uV at ss, sample 4, with gm_core extracted (sign-off run).
+   the schematic and 22.5 uV at ss, sample 4, with gm_core extracted (sign-off run).
 
 What is left follows the tail current, which still moves about 6 % over the range: about 3.5 % in
 the constant-gm core's NMOS branch and about 2.8 % from channel-length modulation in the tails,

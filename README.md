@@ -69,11 +69,11 @@ and every other block from its schematic with estimated wire loads.
 | row | limit | worst figure | where |
 |---|---|---|---|
 | residual offset after trim (calib, five offsets) | ≤ 150 µV | 23.3 µV | tt, 11.3 mV |
-| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 31.8 µV | ff, −20 mV, sample 3 |
+| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 28.7 µV | ff, −20 mV, sample 3 |
 | calibration time | ≤ 1.5 ms | 1.237 ms | ff |
 | supply current after calibration | ≤ 240 µA | 138.2 µA | tt |
 | gain to a 5 mV bridge step (function, function_typical) | 99 to 101 | 99.93 to 99.95 V/V | ff, tt |
-| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.79 to 100.46 V/V | ss, sample 4 |
+| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.86 to 100.40 V/V | ss, sample 4 |
 | THD at 1.6 Vpp and 1 kHz (stretch −72 dB) | ≤ −66 dB | −72.05 dB | ss |
 | −3 dB bandwidth | ≥ 20 kHz | 36.2 kHz | ss |
 | input-referred noise at 1 kHz | ≤ 50 nV/√Hz | 43.1 nV/√Hz | ff |
@@ -87,7 +87,7 @@ and every other block from its schematic with estimated wire loads.
 | *project rows* | | | |
 | overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 32.6 µs | ss, nominal, −45 mV trial |
 | Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.995 | ss, 2.77 V |
-| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 22.7 µV (open) | ss, sample 4 |
+| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 22.5 µV (open) | ss, sample 4 |
 | residual after hold, vref rising over 1 ms | ≤ 150 µV | 12.6 µV | ff, +20 mV |
 | code and gain beyond the span (±30 mV) | 1023, 0; 99 to 101 | 1023, 0; 99.92 V/V | ff |
 | por: avdd rising trip, four samples | 2.80 to 2.95 V | 2.869 to 2.896 V | |
@@ -150,7 +150,7 @@ some cases feed a broken input that the bench must refuse.
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step` and `make calib-late-vref` make the recorded runs.
-On a clean clone with an empty HOME, `.ci/run` took 15 min 14 s on 8 cores (103 CPU-minutes, the
+On a clean clone with an empty HOME, `.ci/run` took 15 min 17 s on 8 cores (105 CPU-minutes, the
 run "sign-off").
 
 ## Layout of the repository
