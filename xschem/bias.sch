@@ -14,26 +14,8 @@ pb into nb} -330 -220 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -340 0 1 {name=p1 lab=avdd}
 N 40 -340 120 -340 {lab=avdd}
 N 120 -340 150 -340 {lab=avdd}
-N 120 -340 120 -310 {lab=avdd}
-N 150 -340 150 120 {lab=avdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -280 0 0 {name=MS0
-W=1
-L=20
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 120 -280 150 -280 {lab=avdd}
-N 120 -250 120 -230 {lab=su0}
-C {lab_wire.sym} 120 -235 0 0 {name=l1 sig_type=std_logic lab=su0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -200 0 0 {name=MS1
+N 150 -340 150 -200 {lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -200 0 0 {name=MS[5:0]
 W=1
 L=20
 nf=1
@@ -48,83 +30,12 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 N 120 -200 150 -200 {lab=avdd}
-N 120 -170 120 -150 {lab=su1}
-C {lab_wire.sym} 120 -155 0 0 {name=l2 sig_type=std_logic lab=su1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -120 0 0 {name=MS2
-W=1
-L=20
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 120 -120 150 -120 {lab=avdd}
-N 120 -90 120 -70 {lab=su2}
-C {lab_wire.sym} 120 -75 0 0 {name=l3 sig_type=std_logic lab=su2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -40 0 0 {name=MS3
-W=1
-L=20
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 120 -40 150 -40 {lab=avdd}
-N 120 -10 120 10 {lab=su3}
-C {lab_wire.sym} 120 5 0 0 {name=l4 sig_type=std_logic lab=su3}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 40 0 0 {name=MS4
-W=1
-L=20
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 120 40 150 40 {lab=avdd}
-N 120 70 120 90 {lab=su4}
-C {lab_wire.sym} 120 85 0 0 {name=l5 sig_type=std_logic lab=su4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 120 0 0 {name=MS5
-W=1
-L=20
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 120 120 150 120 {lab=avdd}
-N 80 -280 80 -200 {lab=vss}
-N 80 -200 80 -120 {lab=vss}
-N 80 -120 80 -40 {lab=vss}
-N 80 -40 80 40 {lab=vss}
-N 80 40 80 120 {lab=vss}
-N 80 120 80 200 {lab=vss}
+C {lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=su[4:0],avdd}
+C {lab_pin.sym} 120 -170 0 1 {name=l2 sig_type=std_logic lab=su,su[4:0]}
+T {series stack, MS[5] on su} 160 -180 0 0 0.2 0.2 {}
+N 80 -200 80 200 {lab=vss}
 N 40 200 80 200 {lab=vss}
 C {iopin.sym} 40 200 0 1 {name=p2 lab=vss}
-N 120 150 120 180 {lab=su}
 N 120 180 120 230 {lab=su}
 N 120 180 240 180 {lab=su}
 C {lab_wire.sym} 200 180 0 0 {name=l6 sig_type=std_logic lab=su}

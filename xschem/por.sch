@@ -157,7 +157,7 @@ N 1000 210 1320 210 {lab=hd}
 N 1320 210 1320 230 {lab=hd}
 N 1280 260 1280 740 {lab=bad_d}
 T {bias} 1560 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 60 0 0 {name=MB1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 330 0 0 {name=MB[4:1]
 W=0.42
 L=20
 nf=1
@@ -171,60 +171,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 0 1 {name=l20 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1620 60 0 1 {name=l21 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1580 60 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {gate at vss, four of them
-in series: 0.44 uA at tt,
-flowing from any avdd} 1640 20 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 150 0 0 {name=MB2
-W=0.42
-L=20
-nf=1
-mult=1
-ad=0.12
-pd=1.42
-as=0.12
-ps=1.42
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 150 0 1 {name=l23 sig_type=std_logic lab=avdd}
-T {second of four} 1640 140 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 240 0 0 {name=MB3
-W=0.42
-L=20
-nf=1
-mult=1
-ad=0.12
-pd=1.42
-as=0.12
-ps=1.42
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 240 0 1 {name=l24 sig_type=std_logic lab=avdd}
-T {third of four} 1640 230 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 330 0 0 {name=MB4
-W=0.42
-L=20
-nf=1
-mult=1
-ad=0.12
-pd=1.42
-as=0.12
-ps=1.42
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
+C {lab_pin.sym} 1620 300 0 1 {name=l20 sig_type=std_logic lab=s[3:1],avdd}
+C {lab_pin.sym} 1620 360 0 1 {name=l21 sig_type=std_logic lab=nb,s[3:1]}
+C {lab_pin.sym} 1580 330 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 330 0 1 {name=l25 sig_type=std_logic lab=avdd}
-T {last of four} 1640 320 0 0 0.12 0.12 {}
+T {gate at vss, four in series
+(MB[4] on nb): 0.44 uA at tt,
+flowing from any avdd} 1640 260 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 450 0 0 {name=MB5
 W=2
 L=8
@@ -242,13 +195,6 @@ spiceprefix=X
 C {lab_pin.sym} 1620 480 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {reference diode} 1640 490 0 0 0.12 0.12 {}
-N 1620 90 1620 120 {lab=s1}
-N 1620 180 1620 210 {lab=s2}
-N 1620 270 1620 300 {lab=s3}
-N 1580 60 1580 150 {lab=vss}
-N 1580 150 1580 240 {lab=vss}
-N 1580 240 1580 330 {lab=vss}
-N 1620 360 1620 390 {lab=nb}
 N 1620 390 1620 420 {lab=nb}
 N 1580 390 1620 390 {lab=nb}
 N 1580 390 1580 450 {lab=nb}
@@ -1047,26 +993,11 @@ N 6020 330 6020 380 {lab=timer}
 N 6020 380 6020 410 {lab=timer}
 N 6020 380 6120 380 {lab=timer}
 N 6120 380 6120 410 {lab=timer}
-N 6120 380 6240 380 {lab=timer}
-N 6240 380 6240 410 {lab=timer}
-N 6240 380 6360 380 {lab=timer}
-N 6360 380 6360 410 {lab=timer}
-N 6360 380 6480 380 {lab=timer}
-N 6480 380 6480 410 {lab=timer}
-N 6480 380 6580 380 {lab=timer}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6120 440 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X
+N 6120 380 6580 380 {lab=timer}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6120 440 0 0 {name=C[4:1] model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X
 }
 C {lab_pin.sym} 6120 470 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6240 440 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 6240 470 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6360 440 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 6360 470 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6480 440 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X
-}
-C {lab_pin.sym} 6480 470 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {C1 to C4: four 5 pF units, 20 pF} 6140 500 0 0 0.12 0.12 {}
+T {C[4:1]: four 5 pF units, 20 pF} 6140 500 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6600 330 0 0 {name=MP3
 W=1.2
 L=4
