@@ -32,7 +32,8 @@ about 60 % of each Gm, and fed by 18-unit tails from one reference, so that Gm1/
 and tail matching. Each pair's n-well sits on its own tail. The output stage limits each driver to
 2.5 times its quiescent current, and part of its sinks follows a second common-mode path in cmfb.
 During the search a trial of up to 45 mV at the input clips the outputs, and they clip evenly about
-vcm (±0.8 to ±1.2 V a side over the corners), so the taps stay at vcm, Gm2 keeps its current and the
+vcm (±0.78 to ±1.14 V a side over the corners and mismatch samples, ±0.75 V at avdd 2.77 V, recover
+bench in the run "sign-off"), so the taps stay at vcm, Gm2 keeps its current and the
 amplifier comes back within 40 µs of a trial that asks for less.
 
 ### Pins
@@ -53,7 +54,8 @@ amplifier comes back within 40 µs of a trial that asks for less.
 The supplies may arrive in any order. The power-on reset compares 0.435 of avdd with vref/2, so it
 fires at avdd 2.87 to 2.90 V at every corner and over mismatch, and it also waits for dvdd and
 vref. The trim is made at the supply and reference of the moment and then held, so vref must be
-within 0.2 % of its final value when rst_n rises, 46 to 78 µs after the last supply is valid. A
+within 0.2 % of its final value when rst_n rises, up to 68.3 µs after the last supply is valid at
+the three corners and 78.4 µs at the crossings (por bench, runs "sign-off" and "Crossings"). A
 reference that settles more slowly must be covered with hold, which the microcontroller releases
 once vref has settled.
 
@@ -150,7 +152,7 @@ some cases feed a broken input that the bench must refuse.
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step` and `make calib-late-vref` make the recorded runs.
-On a clean clone with an empty HOME, `.ci/run` took 15 min 17 s on 8 cores (105 CPU-minutes, the
+On a clean clone with an empty HOME, `.ci/run` took 16 min 15 s on 8 cores (112 CPU-minutes, the
 run "sign-off").
 
 ## Layout of the repository
