@@ -41,7 +41,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== bench measurements"; python3 tests/measure.py || status=1; exit $$status
+	echo "== bench measurements"; python3 tests/measure.py || status=1; \
+	echo "== logic and flow report tests"; /usr/bin/python3 tests/logic.py || status=1; exit $$status
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow
@@ -79,6 +80,20 @@ calib-supply-step: all
 	exit $$status
 
 
-.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test crossings clean
+# the search's benches, as the sign-off runs them, with their work under build/
+logic:
+	SIGNOFF_DIR=build/logic tb/logic.sh
+
+flow:
+	SIGNOFF_DIR=build/flow flow/run.sh
+
+# picture of the routed search, from the flow's GDS
+search-png: build/flow/orfs/results/sky130hd/search/base/6_final.gds
+	$(PYTHON_EXE) flow/png.py $< doc/search_layout.png
+
+build/flow/orfs/results/sky130hd/search/base/6_final.gds:
+	$(MAKE) flow
+
+.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test crossings clean logic flow search-png
 clean:
 	rm -rf build
