@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# flow bench: place and route the search with the stock OpenROAD flow, read its
-# reports, then run the self-checking testbench on the final netlist
+# flow bench: the search through the stock OpenROAD flow, then its netlist in the testbench
 set -euo pipefail
 
 root=$(pwd)

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# logic bench: the search's self-checking testbench and reset test in Icarus
-# usage: tb/logic.sh [RTL.sv]   (work folder $SIGNOFF_DIR, else build/logic)
+# logic bench: the search's testbench and reset test in Icarus (tb/logic.sh [RTL.sv])
 set -euo pipefail
 
 rtl=${1:-rtl/search.sv}

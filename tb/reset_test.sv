@@ -1,5 +1,4 @@
-// Reset test of the calibration search: every flop starts unknown, and each
-// output must be 0 or 1 once reset is asserted, whether the clock runs or not.
+// Reset test of the calibration search: no output may stay unknown after reset
 
 `timescale 1ns / 1ps
 

@@ -1,8 +1,4 @@
-// Self-checking testbench of the calibration search. A behavioural loop stands
-// in for the analog: the comparator latches on the falling clock edge whether
-// G·(Vin + Vos) exceeds the level that therm, bin and half ask of the DAC.
-// Every final code is reached, and calibrations are restarted by rst_n and by
-// hold, some of them in the middle of a search.
+// Self-checking testbench of the calibration search around a model of the loop
 
 `timescale 1ns / 1ps
 
