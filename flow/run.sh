@@ -11,7 +11,8 @@ fail() {
   exit 1
 }
 
-# place and route, then KLayout DRC of the final GDS
+# place and route from scratch, then KLayout DRC of the final GDS
+rm -rf "$work/orfs"
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" SEARCH_HOME="$root"
   WORK_HOME="$work/orfs" FLOW_VARIANT=base NUM_CORES=1)
 "${orfs[@]}" finish drc >"$work/orfs.log" 2>&1 || { tail -30 "$work/orfs.log" >&2; fail "OpenROAD flow failed"; }

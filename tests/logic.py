@@ -59,9 +59,20 @@ def reset_case():
     return None
 
 
+def broken_case():
+    """RTL that does not compile: the logic bench must stop and print no figure."""
+    with tempfile.TemporaryDirectory() as work:
+        run = subprocess.run([os.path.join(ROOT, "tb/logic.sh"), "tests/cases/logic/search_broken.sv"],
+                             cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": work}, capture_output=True, text=True)
+    if run.returncode == 0 or figures(run.stdout):
+        return f"logic bench passed a compile error, printed {figures(run.stdout)}"
+    return None
+
+
 def main():
     results = [(f"flow reports {name}", flow_case(name, expected)) for name, expected in FLOW_EXPECTED.items()]
     results.append(("reset test, half left unknown", reset_case()))
+    results.append(("logic bench, RTL that does not compile", broken_case()))
     for name, error in results:
         print(f"{'FAIL' if error else 'ok  '} {name}" + (f": {error}" if error else ""))
     failed = sum(1 for _, error in results if error)
