@@ -43,9 +43,9 @@ bit 9 decided, bit 8 applied as trial    3
 bit 0 decided, done, half and en change  12
 ======================================== ===================================
 
-So done rises exactly 12 periods (1.2 ms) after rst_n rises, or after hold falls with rst_n high,
-when that release comes a quarter period after a rising edge as in the testbench. A release close
-to a rising edge can cost the synchroniser one more period.
+So done rises on the 12th rising edge after rst_n rises, or after hold falls with rst_n high, 11 to
+12 periods (1.1 to 1.2 ms) later. A release within the flops' recovery window of an edge can take
+one edge more.
 
 Testbench
 ---------
@@ -65,9 +65,9 @@ Each calibration is checked period by period from its reset to three periods aft
 - the reset state (code 512, done low, en high) as soon as rst_n or hold is asserted.
 
 The expected final code is counted independently of the search, as the number of DAC thresholds
-below the drive. The cases are the middle of every one of the 1024 bins, a drive 1 uV either side
+below the drive. The cases are the middle of every one of the 1024 bins, a drive 1 uV (at the output) either side
 of 33 thresholds, two drives beyond the span (codes 0 and 1023) and one more after an
-interruption in the last period. Calibrations start alternately by rst_n and by hold, and 147 of
+interruption in the last period before done. Calibrations start alternately by rst_n and by hold, and 147 of
 them follow a search cut short by a restart after 3 to 11 periods. A code that is never reached
 counts as a failure. The testbench prints ``failures`` and ``cases``.
 
@@ -75,7 +75,7 @@ counts as a failure. The testbench prints ``failures`` and ``cases``.
 is asserted with the clock stopped low, with it stopped high and with it running, rst_n is held low
 from time zero (as under the co-simulation in ngspice) in one copy, and hold is asserted with the
 clock running in another. Every output is checked for x and z once reset is asserted, after two
-more periods in reset, and in every period of a full search after release. The test prints
+more periods in reset, and, where the clock runs, in every period of a full search after release. The test prints
 ``unknown_outputs``, the number of checks that found an output unknown. The case
 ``tests/cases/logic/search_half_unknown.sv``, a small search whose half output has no reset, shows
 that the test fails: ``tests/logic.py`` runs it and expects unknown outputs, with half named.
@@ -100,6 +100,10 @@ corner Liberty                                condition
 slow   sky130_fd_sc_hd__ss_n40C_1v60          ss, −40 °C, 1.60 V
 fast   sky130_fd_sc_hd__ff_n40C_1v95          ff, −40 °C, 1.95 V
 ====== ====================================== ======================================
+
+Of the two ss views at 1.60 V, the one at −40 °C is the slower for this netlist. Timed alone against
+a 10 ns clock without wires, its worst slack is 7.89 ns, against 8.02 ns at 100 °C (OpenSTA on the
+routed netlist).
 
 The constraints are:
 
@@ -161,3 +165,7 @@ detailed routing). The least setup slack is the cmp path, and the least hold sla
 two synchroniser flops at the fast corner, where the flow repaired hold to its 0.1 ns margin.
 The routed block is 76.1 um square and holds 39 flops, with 2213 um² of cells (43 % of the core),
 42 of them buffers that the flow added in its timing repair.
+
+Not run: the gate-level testbench with the flow's delays (the netlist run is functional at unit
+delay), the comparator delay at tt and ff, and the planted fault under the sign-off itself, which
+was only applied by hand to a copy.
