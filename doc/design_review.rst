@@ -39,7 +39,7 @@ The last column names the run that covers each fault. Where that run does not ex
      - The search's reset state applies the MSB trial with the comparator enabled, so the third
        edge after release already decides bit 9.
      - cal_time row, calib bench at five bridge offsets, met at tt, ss and ff (1.229, 1.220 and
-       1.237 ms); logic bench (not built yet)
+       1.237 ms); logic_bench row (periods from release to done)
    * - DR4
      - A por that watched only avdd released with a late dvdd, so the flops started in random
        states and a random code was held. A late vref let the search decide against a dead bridge.
@@ -60,7 +60,7 @@ The last column names the run that covers each fault. Where that run does not ex
      - misses a row
      - The model places the bridge offset in the middle of a code's bin near +13 mV, fits the
        amplifier's own offset, and lands its thresholds within 10 uV of the transistors'.
-     - agreement row (not built yet)
+     - agreement row (edge 0) and agree_code row (edges -1 and +1), every corner
    * - DR7
      - With 400 um2 input devices and sinks the flicker noise reached 50 nV/rtHz at 27 C and 54 at
        85 C, against the 50 nV/rtHz row.
@@ -142,3 +142,63 @@ requirement was eased.
      - calib ends 100 us after its step, vref rises over 1 ms in calib_hold, and the 10 ms case, the
        2.96 V calibration and the crossings are make targets.
      - the time of the CI run in the README
+
+Third round
+-----------
+
+Before the model and the flow were built, a reviewer who had no part in the plan read the
+specification, the revised plan, the locked rows and the built circuit, and worked cases by hand.
+Each finding was checked against the netlists and the project's records, and the plan carries every
+fix. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR16
+     - The CFIA fixture holds the DAC at code 512 with the half leg off, which is +24.4 uV at the
+       input. An offset read there is half a code from the amplifier's own, so every model threshold
+       moves by half a code. The agreement row cannot see it, since both residuals lie within about
+       half a code of the comparator's offset, and the difference stays under about 24 uV even for
+       a model a whole code off.
+     - misses a row
+     - The model adds the held code's level back and takes the DAC's scale from the CFIA at two
+       codes. agree also calibrates 10 uV inside each threshold of the chosen bin and holds the
+       transistors' code equal to the model's there.
+     - agreement row; agree_code row at edges -1 and +1, every corner
+   * - DR17
+     - With avdd at 0 the level shifters' outputs sit at 0, so the DAC's PMOS switches to vref turn
+       on and both ladders drive outp and outn through R2 into the output drivers' p+ drains in
+       avdd's n-well, about 10 uA at tt. The level shifters' source-driven input also let dvdd into
+       avdd (14.5, 7.2 and 148 uA at tt, ss and ff).
+     - misses a row
+     - The level shifters' inputs are driven at their gates only, and their output inverters that
+       drive the DAC's switch gates run from vref, so with avdd at 0 every leg returns to vss. The
+       DAC's NMOS switches are widened for the lower gate drive.
+     - backfeed row (avdd current, vref current printed), every corner
+   * - DR18
+     - cmp constrained half a period after the rising edge arrives exactly at the next rising edge,
+       which captures it, so setup slack is about -1 ns at ss and 1.60 V.
+     - misses a row
+     - cmp is constrained from the falling edge, with the comparator's clock-to-output delay
+       measured at ss plus margin as its maximum and about zero as its minimum.
+     - flow_setup and flow_hold rows
+   * - DR19
+     - A gate-level run of the self-checking bench as a bench of its own races the flow for its
+       netlist, because the sign-off runs benches side by side.
+     - misses a row
+     - The flow's command runs the testbench on its final netlist after routing and prints its
+       failures as a figure of its own.
+     - flow_netlist row
+   * - DR20
+     - The model fault was aimed at agree, where both sides simulate the same slipped netlist and
+       the difference does not move. The slips offered were also too small for the nominal model
+       row, and legs 0 and 14 switch outside the ±20 mV sweep.
+     - misses a row (fault not caught)
+     - The fault is aimed at the nominal model row, with a slip that fails with the noise off.
+     - model_fault entry, aimed at model_nominal
