@@ -41,7 +41,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== bench measurements"; python3 tests/measure.py || status=1; exit $$status
+	echo "== bench measurements"; python3 tests/measure.py || status=1; \
+	echo "== top-level symbol"; python3 tests/symbol.py || status=1; exit $$status
+
+# tables and curves of the datasheet, from the folder of a sign-off run of signoff/sirtrim.toml
+DATASHEET_RUN ?= build/signoff/sirtrim
+
+datasheet:
+	/usr/bin/python3 scripts/datasheet.py $(DATASHEET_RUN)
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow
@@ -79,6 +86,6 @@ calib-supply-step: all
 	exit $$status
 
 
-.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test crossings clean
+.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test datasheet crossings clean
 clean:
 	rm -rf build

@@ -43,5 +43,8 @@ end
 let bw_khz = f3db / 1e3
 echo "gain = $&gain"
 echo "bw_khz = $&bw_khz"
+
+* curve for the datasheet
+wrdata ac_gain.txt vdiff
 .endc
 .end

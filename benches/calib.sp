@@ -51,5 +51,14 @@ if abs(vout_trim) > 10 | abs(vout_step) > 10
 end
 print code
 print cal_time_ms residual_uv gain idd_ua offset_before_uv
+
+* output and trial code against time, for the datasheet
+let trial = 0 * time
+let k = 0
+foreach bit code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+  let trial = trial + 2^k * (v($bit) gt 0.8)
+  let k = k + 1
+end
+wrdata calib_wave.txt vout trial
 .endc
 .end

@@ -38,5 +38,10 @@ if vn_1k_nv <= 0 | vn_1k_nv > 1000
   quit 1
 end
 echo "vn_1k_nv = $&vn_1k_nv"
+
+* density against frequency for the datasheet
+noise v(outp,outn) vin dec 10 10 100k
+setplot previous
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

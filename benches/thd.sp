@@ -46,5 +46,8 @@ end
 let thd_db = 20 * log10(thd_pct / 100)
 echo "vout_pp = $&vpp"
 echo "thd_db = $&thd_db"
+
+* waveform for the datasheet's spectrum
+wrdata thd_wave.txt vdiff
 .endc
 .end
