@@ -42,7 +42,14 @@ test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== bench measurements"; python3 tests/measure.py || status=1; \
+	echo "== top-level symbol"; python3 tests/symbol.py || status=1; \
 	echo "== logic and flow report tests"; /usr/bin/python3 tests/logic.py || status=1; exit $$status
+
+# tables and curves of the datasheet, from the folder of a sign-off run of signoff/sirtrim.toml
+DATASHEET_RUN ?= build/signoff/sirtrim
+
+datasheet:
+	/usr/bin/python3 scripts/datasheet.py $(DATASHEET_RUN)
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow
@@ -94,6 +101,6 @@ search-png: build/flow/orfs/results/sky130hd/search/base/6_final.gds
 build/flow/orfs/results/sky130hd/search/base/6_final.gds:
 	$(MAKE) flow
 
-.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test crossings clean logic flow search-png
+.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test datasheet crossings clean logic flow search-png
 clean:
 	rm -rf build
