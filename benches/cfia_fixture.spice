@@ -8,8 +8,8 @@ Xcmp avdd dvdd 0 outp outn cmpclk cmpen i_cmp cmpout comparator
 Ccmpout cmpout 0 5f
 
 * trim DAC at mid-code (code 512, half leg off), driven at the level shifters' levels
-Xdac avdd vref 0 avdd avdd avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
+Xdac avdd vref 0 vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 + fbp fbn dac
 
 * load: 100k differential, 20 pF a side

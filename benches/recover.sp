@@ -63,28 +63,28 @@ Vb5 b5 0 pwl(0 {dvdd*bit(trial,5)} {t_back} {dvdd*bit(trial,5)} {te} {dvdd*bit(b
 Vhalf half 0 0
 
 * level shifters and trim DAC on the taps
-Xls0 dvdd avdd 0 t0 c0 cb0 lshift
-Xls1 dvdd avdd 0 t1 c1 cb1 lshift
-Xls2 dvdd avdd 0 t2 c2 cb2 lshift
-Xls3 dvdd avdd 0 t3 c3 cb3 lshift
-Xls4 dvdd avdd 0 t4 c4 cb4 lshift
-Xls5 dvdd avdd 0 t5 c5 cb5 lshift
-Xls6 dvdd avdd 0 t6 c6 cb6 lshift
-Xls7 dvdd avdd 0 t7 c7 cb7 lshift
-Xls8 dvdd avdd 0 t8 c8 cb8 lshift
-Xls9 dvdd avdd 0 t9 c9 cb9 lshift
-Xls10 dvdd avdd 0 t10 c10 cb10 lshift
-Xls11 dvdd avdd 0 t11 c11 cb11 lshift
-Xls12 dvdd avdd 0 t12 c12 cb12 lshift
-Xls13 dvdd avdd 0 t13 c13 cb13 lshift
-Xls14 dvdd avdd 0 t14 c14 cb14 lshift
-Xls15 dvdd avdd 0 b0 c15 cb15 lshift
-Xls16 dvdd avdd 0 b1 c16 cb16 lshift
-Xls17 dvdd avdd 0 b2 c17 cb17 lshift
-Xls18 dvdd avdd 0 b3 c18 cb18 lshift
-Xls19 dvdd avdd 0 b4 c19 cb19 lshift
-Xls20 dvdd avdd 0 b5 c20 cb20 lshift
-Xls21 dvdd avdd 0 half c21 cb21 lshift
+Xls0 dvdd avdd vref 0 t0 c0 cb0 lshift
+Xls1 dvdd avdd vref 0 t1 c1 cb1 lshift
+Xls2 dvdd avdd vref 0 t2 c2 cb2 lshift
+Xls3 dvdd avdd vref 0 t3 c3 cb3 lshift
+Xls4 dvdd avdd vref 0 t4 c4 cb4 lshift
+Xls5 dvdd avdd vref 0 t5 c5 cb5 lshift
+Xls6 dvdd avdd vref 0 t6 c6 cb6 lshift
+Xls7 dvdd avdd vref 0 t7 c7 cb7 lshift
+Xls8 dvdd avdd vref 0 t8 c8 cb8 lshift
+Xls9 dvdd avdd vref 0 t9 c9 cb9 lshift
+Xls10 dvdd avdd vref 0 t10 c10 cb10 lshift
+Xls11 dvdd avdd vref 0 t11 c11 cb11 lshift
+Xls12 dvdd avdd vref 0 t12 c12 cb12 lshift
+Xls13 dvdd avdd vref 0 t13 c13 cb13 lshift
+Xls14 dvdd avdd vref 0 t14 c14 cb14 lshift
+Xls15 dvdd avdd vref 0 b0 c15 cb15 lshift
+Xls16 dvdd avdd vref 0 b1 c16 cb16 lshift
+Xls17 dvdd avdd vref 0 b2 c17 cb17 lshift
+Xls18 dvdd avdd vref 0 b3 c18 cb18 lshift
+Xls19 dvdd avdd vref 0 b4 c19 cb19 lshift
+Xls20 dvdd avdd vref 0 b5 c20 cb20 lshift
+Xls21 dvdd avdd vref 0 half c21 cb21 lshift
 Xdac avdd vref 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 cb16 cb17 cb18 cb19 cb20 cb21
 + fbp fbn dac

@@ -106,8 +106,8 @@ N 220 80 340 80 {lab=pl[14:0]}
 C {lab_pin.sym} 340 80 0 1 {name=l2 sig_type=std_logic lab=pl[14:0]}
 T {6 um so that Ron (about 1 kOhm)
 is 0.03% of a 16R leg} 330 -40 0 0 0.2 0.2 {}
-T {2 um matches the pfet's Ron
-at 3.3 V gate drive} 330 130 0 0 0.2 0.2 {}
+T {2 um: driven from vref, Ron is 0.86
+to 0.95 of the pfet's at the corners} 330 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 620 80 0 0 {name=Rpt[239:0]
 L=423.5
 model=res_high_po_0p69
@@ -327,8 +327,8 @@ N 220 880 340 880 {lab=nl[14:0]}
 C {lab_pin.sym} 340 880 0 1 {name=l20 sig_type=std_logic lab=nl[14:0]}
 T {6 um so that Ron (about 1 kOhm)
 is 0.03% of a 16R leg} 330 760 0 0 0.2 0.2 {}
-T {2 um matches the pfet's Ron
-at 3.3 V gate drive} 330 930 0 0 0.2 0.2 {}
+T {2 um: driven from vref, Ron is 0.86
+to 0.95 of the pfet's at the corners} 330 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 620 880 0 0 {name=Rnt[239:0]
 L=423.5
 model=res_high_po_0p69
@@ -437,9 +437,10 @@ N 1980 960 2080 960 {lab=avdd}
 N 2120 930 2120 880 {lab=nts}
 N 2120 880 2240 880 {lab=nts}
 C {lab_pin.sym} 2240 880 0 1 {name=l29 sig_type=std_logic lab=nts}
-T {always on, matches
-the other ladder's
-termination switch} 2230 920 0 0 0.2 0.2 {}
+T {always on, the other ladder's
+termination switch. Its gate on
+avdd moves Ron by under 0.3 kOhm,
+0.08% of the 2R termination} 2230 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2420 880 0 0 {name=Rnterm[1:0]
 L=423.5
 model=res_high_po_0p69

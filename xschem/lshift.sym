@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 60 {}
-T {@symname} -60 65 0 0 0.3 0.3 {}
+B 4 -100 -20 100 80 {}
+T {@symname} -60 85 0 0 0.3 0.3 {}
 T {@name} 100 -40 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=dvdd dir=inout}
 L 4 -120 0 -100 0 {}
@@ -16,9 +16,12 @@ T {dvdd} -95 -6 0 0 0.15 0.15 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=avdd dir=inout}
 L 4 -120 20 -100 20 {}
 T {avdd} -95 14 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=vss dir=inout}
+B 5 -122.5 37.5 -117.5 42.5 {name=vo dir=inout}
 L 4 -120 40 -100 40 {}
-T {vss} -95 34 0 0 0.15 0.15 {}
+T {vo} -95 34 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=vss dir=inout}
+L 4 -120 60 -100 60 {}
+T {vss} -95 54 0 0 0.15 0.15 {}
 B 5 117.5 -2.5 122.5 2.5 {name=in dir=inout}
 L 4 120 0 100 0 {}
 T {in} 95 -6 0 1 0.15 0.15 {}
