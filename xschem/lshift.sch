@@ -115,7 +115,7 @@ N 520 30 580 30 {lab=in}
 T {input inverter} 410 445 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 260 0 1 {name=MPI
 W=0.84
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.24
@@ -129,7 +129,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 1 {name=MNI
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.12
@@ -143,8 +143,9 @@ spiceprefix=X
 }
 T {1.8 V devices on dvdd
 alone, firm at 1.62 V,
-ss, -40 C. One gate to
-drive, so minimum size} 410 475 0 0 0.2 0.2 {}
+ss, -40 C. L = 0.5 um
+since at 0.15 um the pfet
+leaks 35 nA at ff} 410 470 0 0 0.2 0.2 {}
 N 380 200 400 200 {lab=dvdd}
 N 400 200 500 200 {lab=dvdd}
 N 400 230 400 200 {lab=dvdd}
