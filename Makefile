@@ -78,7 +78,14 @@ calib-supply-step: all
 		--corner $(RECORD_CORNER) --samples 4 --at bridge_offset_mv=-20,0.6,20 || status=1; \
 	exit $$status
 
+# the level shifter at its hardest corners, and at ss with avdd at 3.6 V
+level-shifter: all
+	status=0; \
+	for corner in ss ff; do \
+	  signoff sim signoff/sirtrim.toml lshift --corner $$corner --out build/signoff/level-shifter-$$corner || status=1; done; \
+	signoff sim signoff/sirtrim.toml lshift --corner ss --at vdd=3.6 --out build/signoff/level-shifter-ss-3v6 || status=1; \
+	exit $$status
 
-.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test crossings clean
+.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step level-shifter test crossings clean
 clean:
 	rm -rf build

@@ -86,3 +86,30 @@ The first cut of the amplifier failed here: its gain fell from 100.39 V/V at 2.9
 3.6 V, which moved the trim by 171 uV at +-20 mV, and mismatch sample 4 and the ss corner did not
 calibrate at 2.96 V at all. The design failures give the cause and the fix ("Amplifier latched at
 the upper rail" and "Gain set by tail currents that did not match").
+
+Level shifter alone
+-------------------
+
+The lshift testbench drives two level shifters from one 10 kHz input at dvdd with 1 ns edges. One
+sits on a DAC bit, with its output inverters on vref and 20 fF on each output (a switch pair and its
+wire). The other sits on the comparator's clock, with its output inverters on avdd and 50 fF on clk.
+It prints the delay from the input's midpoint to each output's midpoint, for a rising and a falling
+input, and the swing of each output. It refuses a run in which an output does not follow within the
+half period or misses a rail by more than 2 %. The bench has no row. The corners bring the two cases
+that the latch finds hardest: ss with dvdd at 1.62 V, where the input pair has the least drive, and
+ff with avdd at 3.6 V, where the cross-coupled PMOS pull-ups are strongest. ss with avdd raised to
+3.6 V combines both.
+
+Run: ``make level-shifter``, which runs the bench at ss and ff, and at ss with ``--at vdd=3.6``.
+Delays in ns, to the 0.1 ns that the time step resolves.
+
+=================  ========  ========  =========  =========  ========  ========  ==============
+case               bit rise  bit fall  bitb rise  bitb fall  clk rise  clk fall  swing bit, clk
+=================  ========  ========  =========  =========  ========  ========  ==============
+ss, dvdd 1.62 V    0.6       1.9       1.2        1.3        0.7       2.2       2.50, 3.00 V
+ff, avdd 3.6 V     0.4       1.3       0.8        0.9        0.5       1.6       2.50, 3.60 V
+ss, avdd 3.6 V     0.6       1.7       1.3        1.1        0.6       2.0       2.50, 3.60 V
+=================  ========  ========  =========  =========  ========  ========  ==============
+
+Every output switches within 2.2 ns and reaches both rails, so the shifter keeps its margin with the
+input inverter in place of the source-driven input. tt was not run.
