@@ -260,8 +260,39 @@ Current from dvdd into an unpowered avdd
 With dvdd up and avdd held at 0, the IP pushes 14.5, 7.2 and 148 uA out of the avdd pin at tt, ss
 and ff (startup bench, 10 us ramp, read before avdd rises). One level shifter alone with its input
 high gives 14.7 uA at tt: its input NMOS, driven at its source, charges a node whose PMOS drain is
-then forward-biased into an n-well at avdd = 0. No row covers it and it is not fixed. The supplies
-may arrive in any order, so the level shifter needs an input stage that blocks this path.
+then forward-biased into an n-well at avdd = 0. vref had a second path. With avdd at 0 the level
+shifters' outputs sit at 0, so the DAC's PMOS switches to vref are on, and both ladders drive outp
+and outn through R2 into the output drivers' p+ drains (about 10 uA at tt, design review DR17).
+
+Both paths are now closed. The level shifter's input pair is driven at its gates only, by in and by
+its inverse from a small inverter on dvdd. That inverter uses 1.8 V devices, which switch firmly at
+1.62 V at ss and -40 C, 0.5 um long because at 0.15 um its pfet leaked 35 nA at ff. The output
+inverters have a supply port of their own (vo). The 22 shifters that drive the DAC's switch gates run
+them from vref, so with avdd at 0 every switch gate sits at vref and every leg returns to vss. The
+clk and en shifters keep avdd, since they feed the comparator.
+
+The DAC's NMOS switches were meant to be widened for the lower gate drive, but they stay at 2 um.
+Driven from vref (2.5 V) their on-resistance is 0.86 to 0.95 of the PMOS one at the three corners,
+which is closer than the 0.69 to 0.88 that they had at avdd from 2.77 to 3.6 V (the switches alone
+at a 10 mV drop). A 200 ohm difference on a 3.2 Mohm thermometer leg moves a level by about 0.01
+LSB, so a wider switch would gain nothing and lose some of the match.
+
+The backfeed testbench now covers the case with a row of the project's own (avdd pin current at most
+1 uA). It holds avdd at 0 through its source, with dvdd and vref at the corner's values, hold low and
+the clock running, and averages the pin currents from 300 to 500 us. The vref current is the IP's
+pin alone, with the bridge's arms taken out.
+
+Run: ``signoff sim signoff/sirtrim.toml backfeed --corner C`` at tt, ss and ff, before and after the fix.
+
+======  ===============  ==============  ==============  ==============
+corner  avdd before      avdd after      vref after      dvdd after
+======  ===============  ==============  ==============  ==============
+tt      14.39 uA out     0.65 nA out     3.63 uA         0.54 uA
+ss      7.24 uA out      0.52 nA out     3.34 uA         0.45 uA
+ff      148.9 uA out     0.77 nA out     4.05 uA         0.65 uA
+======  ===============  ==============  ==============  ==============
+
+Before the fix vref gave 12.0, 10.4 and 14.1 uA at tt, ss and ff.
 
 A bench that printed nothing instead of refusing
 ------------------------------------------------
