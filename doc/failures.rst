@@ -292,7 +292,9 @@ ss      7.24 uA out      0.52 nA out     3.34 uA         0.45 uA
 ff      148.9 uA out     0.77 nA out     4.05 uA         0.65 uA
 ======  ===============  ==============  ==============  ==============
 
-Before the fix vref gave 12.0, 10.4 and 14.1 uA at tt, ss and ff.
+Before the fix vref gave 12.0, 10.4 and 14.1 uA at tt, ss and ff. The startup testbench, which
+first showed the fault, now reads 8 to 10 nA out of avdd before avdd rises, in its cases with dvdd
+and vref ahead at the three corners.
 
 A bench that printed nothing instead of refusing
 ------------------------------------------------
