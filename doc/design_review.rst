@@ -51,7 +51,8 @@ The last column names the run that covers each fault. Where that run does not ex
      - With vref up and avdd at 0, the p+ sources of the DAC's switches to vref forward-biased into
        n-wells on avdd and powered avdd to about 1.9 V.
      - degrades margin
-     - The n-wells of the DAC's switches to vref are tied to vref. Their off level is avdd.
+     - The n-wells of the DAC's switches to vref are tied to vref. Their off level was avdd, and is
+       vref since DR17.
      - startup_order row with vref ahead of avdd; the startup bench reads 10.4 to 14.0 uA from
        vref while avdd is still 0
    * - DR6
@@ -179,7 +180,9 @@ fix. No requirement was eased.
      - misses a row
      - The level shifters' inputs are driven at their gates only, and their output inverters that
        drive the DAC's switch gates run from vref, so with avdd at 0 every leg returns to vss. The
-       DAC's NMOS switches are widened for the lower gate drive.
+       plan widened the DAC's NMOS switches for the lower gate drive. They stay at 2 um, because
+       driven from vref their on-resistance is 0.86 to 0.95 of the PMOS one, closer than at avdd
+       (design failures, "Current from dvdd into an unpowered avdd").
      - backfeed row (avdd current, vref current printed), every corner
    * - DR18
      - cmp constrained half a period after the rising edge arrives exactly at the next rising edge,
