@@ -51,7 +51,9 @@ amplifier comes back within 40 µs of a trial that asks for less.
 | done | output | dvdd | high once calibration is complete |
 | code[9:0] | output | dvdd | the trim code |
 
-The supplies may arrive in any order. The power-on reset compares 0.435 of avdd with vref/2, so it
+The supplies may arrive in any order. The level shifters take dvdd only at gates, and the ones that
+drive the DAC's switches run their output stage from vref, so with dvdd and vref present and avdd at
+0 no current flows through the avdd pin (the backfeed row). The power-on reset compares 0.435 of avdd with vref/2, so it
 fires at avdd 2.87 to 2.90 V at every corner and over mismatch, and it also waits for dvdd and
 vref. The trim is made at the supply and reference of the moment and then held, so vref must be
 within 0.2 % of its final value when rst_n rises, up to 68.3 µs after the last supply is valid at
@@ -127,8 +129,10 @@ resistors are two mirrored banks ordered 1p 1n 2p 2n 2n 2p 1n 1p between dummies
 ## Tools
 
 The project needs ngspice 45 (with XSPICE d_cosim), xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Python 3 (for the measurement tests, and with the klayout module for the layout picture), GNU make and the sky130A PDK under
-`$PDK_ROOT`. Sign-off is done by the `signoff` command, which runs the benches at every corner and
+Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (for the search's flow), Python 3 with NumPy,
+SciPy and Matplotlib (the model, the tests and the datasheet's curves, run by Debian's
+`/usr/bin/python3`), Python with the klayout module for the layout pictures, GNU make and the
+sky130A PDK under `$PDK_ROOT`. Sign-off is done by the `signoff` command, which runs the benches at every corner and
 holds each figure to the locked limits, and for gm_core also runs DRC, LVS and extraction. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -140,10 +144,19 @@ the trim code, the residual offset in µV and the gain:
 
     make calib
 
+Print the model of errors and noise at the typical corner, with its parameters:
+
+    make model
+
 Run the project's tests, which are the sign-off of every configuration in `signoff/` and then the
-tests of the benches' own measurements:
+tests of the benches' own measurements, the top-level symbol, the model's functions and the flow's
+report reader:
 
     make test
+
+Make the datasheet's table and curves from the folder of that sign-off run:
+
+    make datasheet
 
 Each measurement test (`tests/measure.py`) runs a bench's `.control` block unchanged on a case in
 `tests/cases/measure/`, where sources stand in for the circuit with a known answer (for example a
@@ -151,7 +164,8 @@ two-pole loop of known phase margin, a 10 kΩ resistor's noise, a glitch after t
 some cases feed a broken input that the bench must refuse.
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
-`make crossings`, `make calib-supply-step` and `make calib-late-vref` make the recorded runs.
+`make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
+recorded runs, and `make logic`, `make flow` and `make search-png` run the search's benches by hand.
 On a clean clone with an empty HOME, `.ci/run` took 16 min 15 s on 8 cores (112 CPU-minutes, the
 run "sign-off").
 
@@ -159,12 +173,16 @@ run "sign-off").
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells, one a schematic, with their symbols |
+| `xschem/` | leaf cells, one a schematic, with their symbols, and the top-level symbol `sirtrim.sym` |
 | `spice/` | compositions: `cfia.spice`, `sirtrim_core.spice`, `sirtrim.spice` |
 | `layout/` | the Magic script that draws gm_core, and the script for its picture |
 | `rtl/` | the calibration search in SystemVerilog |
+| `tb/` | the search's self-checking testbench and reset test |
+| `flow/` | the search's OpenROAD flow: configuration, constraints, report reader, picture script |
+| `model/` | the Python model of errors and noise, and the agree bench |
+| `scripts/` | the datasheet's table and curves |
 | `benches/` | ngspice decks and their shared fixtures |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the corners of the crossing runs |
-| `tests/` | the planted faults, and the measurement tests with their cases |
-| `doc/` | design review, design failures, recorded runs, crossings, the layout picture |
+| `tests/` | the planted faults, and the tests of the measurements, the symbol, the model and the flow's reports, with their cases |
+| `doc/` | datasheet, design review, design failures, recorded runs, crossings, model, logic, layout pictures |
