@@ -34,6 +34,11 @@ build/layout/gm_core.gds: layout/gm_core.tcl
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
 
+# the model of errors and noise at tt, nominal, with its parameters; the residual against bridge
+# offset goes to build/model/residual_tt.csv
+model: all
+	signoff sim signoff/sirtrim.toml model --corner tt --samples 0 --out build/signoff/model
+
 # what CI checks: the sign-off of every configuration in signoff/, each to its verdict, then the
 # benches' own measurements on signals with known answers
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -41,7 +46,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== bench measurements"; python3 tests/measure.py || status=1; exit $$status
+	echo "== bench measurements"; python3 tests/measure.py || status=1; \
+	echo "== model"; /usr/bin/python3 tests/test_model.py || status=1; exit $$status
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow
@@ -79,6 +85,6 @@ calib-supply-step: all
 	exit $$status
 
 
-.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test crossings clean
+.PHONY: all cells rtl layout calib model calib-late-vref calib-supply-step test crossings clean
 clean:
 	rm -rf build
