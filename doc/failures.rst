@@ -271,3 +271,23 @@ ngspice skipped the ``if`` with an error, printed no figure and exited 0 (measur
 ``supply_no_outn``). The sign-off fails a missing figure, so nothing passed, but the bench did not
 refuse the input itself. Its measures now start from values that fail the checks. calib, calib_hold
 and calib_supply_step had the same pattern and were changed the same way before their cases ran.
+
+Comparator decisions moved by the simulator's tolerance
+-------------------------------------------------------
+
+The first comparator testbench of the model ramped its inputs in 0.2 mV steps at the default reltol
+and the decisions flipped back and forth over 7 mV at the inputs, 70 uV at the bridge. At reltol
+1e-4 they still flipped over 0.4 mV, and at 1e-5 they change once, cleanly. The comparator
+testbench now runs at 1e-5, and the model's agree bench runs its transistor calibration at 1e-4
+(0.2 mV at the comparator, 2 uV at the bridge). The calib testbench itself runs at the default.
+
+Operating points of the amplifier short of the solution
+-------------------------------------------------------
+
+The model's amplifier testbench first read 7 of 16 mismatch samples at tt with gains of 91.8 to
+106 between two bridge offsets 1 mV apart, and its nominal run read 96.7 at 3 mV. Newton had
+stopped several mV short at the output while its steps were already below reltol, and a second
+solve from that point moved on to the solution. Each point is now solved three times, each from the
+one before, at reltol 1e-5 with nodesets from a supply-ramp operating point, the last two must agree
+within 2 uV, and the gains at the two codes must agree within 0.2 %. The repeats cost about 20 s of
+the model's CPU time.
