@@ -115,8 +115,9 @@ Running it
 it as the command bench ``model`` at every corner, and with 16 fixed seeds for the row
 ``residual_model``. The model writes the residual against bridge offset to
 ``build/model/residual_CORNER.csv`` (``_sampleN`` for a sample), with and without the noise. A wider
-sweep is asked for with ``--span-mv 25`` on the command (``/usr/bin/python3 model/trim_model.py``,
-inside a ``signoff sim`` run), and ``--no-noise`` leaves the noise out.
+sweep is asked for with ``signoff sim signoff/sirtrim.toml model --corner tt --samples 0 --at
+span_mv=25``, which reaches the command as ``SIGNOFF_SPAN_MV`` (or ``--span-mv`` on the command
+itself), and ``--no-noise`` on the command leaves the noise out.
 
 ``tests/test_model.py`` checks the model's own functions on inputs with known answers: an ideal DAC
 and comparator leave at most half an LSB, a comparator offset of +2 mV at the output moves every

@@ -115,7 +115,9 @@ def write_residual(path, bridge, code, residual, noiseless):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--span-mv", type=float, default=20.0, help="sweep of bridge offsets, +-mV")
+    # an at parameter of the sign-off (--at span_mv=25) reaches the command as SIGNOFF_SPAN_MV
+    span = float(os.environ.get("SIGNOFF_SPAN_MV") or 20.0)
+    parser.add_argument("--span-mv", type=float, default=span, help="sweep of bridge offsets, +-mV")
     parser.add_argument("--spacing-uv", type=float, default=5.0, help="step of the sweep, uV")
     parser.add_argument("--no-noise", action="store_true", help="leave the noise at the decision out")
     arguments = parser.parse_args()
