@@ -184,7 +184,9 @@ edge  bridge offset (mV)  codes       model residual    transistor residual     
 +1    12.998059           777, 777    14.65 uV          14.28 uV                0.37 uV
 ====  ==================  ==========  ================  ======================  ========
 
-Each calibration took about 5 CPU minutes at reltol 1e-4. The agree bench was not run at ss and ff.
+Each calibration took about 5 CPU minutes at reltol 1e-4. At ss the same command was stopped after
+edges -1 and 0, which both gave code 777 on both sides and a delta of 0.19 uV. Edge +1 at ss and
+every edge at ff were not run.
 
 The planted fault ``tests/faults/dac_leg_short.patch`` (leg 7 of the p-side thermometer at 12 units
 of 16) was checked by hand at tt, in a copy with the patch applied and ``make all``: the model reads
