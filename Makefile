@@ -34,6 +34,11 @@ build/layout/gm_core.gds: layout/gm_core.tcl
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
 
+# the model of errors and noise at tt, nominal, with its parameters; the residual against bridge
+# offset goes to build/model/residual_tt.csv
+model: all
+	signoff sim signoff/sirtrim.toml model --corner tt --samples 0 --out build/signoff/model
+
 # what CI checks: the sign-off of every configuration in signoff/, each to its verdict, then the
 # benches' own measurements on signals with known answers
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -43,7 +48,8 @@ test: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== bench measurements"; python3 tests/measure.py || status=1; \
 	echo "== top-level symbol"; python3 tests/symbol.py || status=1; \
-	echo "== logic and flow report tests"; /usr/bin/python3 tests/logic.py || status=1; exit $$status
+	echo "== logic and flow report tests"; /usr/bin/python3 tests/logic.py || status=1; \
+	echo "== model"; /usr/bin/python3 tests/test_model.py || status=1; exit $$status
 
 # tables and curves of the datasheet, from the folder of a sign-off run of signoff/sirtrim.toml
 DATASHEET_RUN ?= build/signoff/sirtrim
@@ -108,6 +114,6 @@ search-png: build/flow/orfs/results/sky130hd/search/base/6_final.gds
 build/flow/orfs/results/sky130hd/search/base/6_final.gds:
 	$(MAKE) flow
 
-.PHONY: all cells rtl layout calib calib-late-vref calib-supply-step test datasheet crossings clean logic flow search-png level-shifter
+.PHONY: all cells rtl layout calib model calib-late-vref calib-supply-step test datasheet crossings clean logic flow search-png level-shifter
 clean:
 	rm -rf build
