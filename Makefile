@@ -55,7 +55,8 @@ test: all
 DATASHEET_RUN ?= build/signoff/sirtrim
 
 datasheet:
-	/usr/bin/python3 scripts/datasheet.py $(DATASHEET_RUN)
+	signoff sim signoff/sirtrim.toml model --corner tt --samples 16 --at span_mv=25 -j 8 --out build/datasheet/model
+	/usr/bin/python3 scripts/datasheet.py $(DATASHEET_RUN) build/datasheet/model
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow

@@ -324,3 +324,15 @@ solve from that point moved on to the solution. Each point is now solved three t
 one before, at reltol 1e-5 with nodesets from a supply-ramp operating point, the last two must agree
 within 2 uV, and the gains at the two codes must agree within 0.2 %. The repeats cost about 20 s of
 the model's CPU time.
+
+A false operating point after a code change
+-------------------------------------------
+
+With the repeated solves, 1 of 16 mismatch samples at tt (sample 14) still read a gain of -69.5
+at code 768. All three solves of its second point agreed on an output 169 mV below the solution,
+so Newton, started from the held code's nodesets, had settled on a false point that the repeats
+could not leave. Solved from a supply ramp of its own and without nodesets, the same point reads
+0.1623 V and the gain 99.53. The model now checks the two codes' gains after the fast solves and,
+when they disagree, solves every point again from its own ramp. That run took 179 CPU seconds in
+place of about 60. Run: ``signoff sim signoff/sirtrim.toml model --corner tt --samples 16``, then the
+model's command alone on sample 14's header and netlist.

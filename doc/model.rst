@@ -42,9 +42,9 @@ Parameters and their testbenches
 --------------------------------
 
 Each testbench is a deck that the model writes into the run's folder with the corner's header and
-netlist, and runs with ngspice on one thread, one at a time. The switch controls of the DAC and the
-comparator's clock and enable swing from 0 to vref, the level shifters' high level, which is set
-in one place (``SHIFT_HIGH`` in ``model/blocks.py``).
+netlist, and runs with ngspice on one thread, one at a time. The DAC's switch controls swing from 0
+to vref and the comparator's clock and enable from 0 to avdd, as the level shifters drive them. Both
+levels are set in one place (``SHIFT_HIGH`` and ``COMPARATOR_HIGH`` in ``model/blocks.py``).
 
 =====================  ===============================================  ==================================
 parameter              testbench                                        figure
@@ -103,7 +103,10 @@ Numerical care
   The amplifier's operating point needs a supply ramp, so a first deck ramps the supplies at code
   512 and its node voltages seed the second deck as nodesets. There Newton can stop several mV
   short of a point at the output, so each point is solved three times from the one before, and
-  the last two must agree within 2 uV. A run fails, and the model exits non-zero, when ngspice
+  the last two must agree within 2 uV. Started from the held code's nodesets, Newton can also
+  settle on a false point after a code change, which the two codes' gains expose. The points are
+  then solved again, each from a supply ramp of its own, which takes about three times longer. A
+  run fails, and the model exits non-zero, when ngspice
   fails or reports an aborted analysis, when a figure is missing, garbled or not a number, when
   the gains at the two codes differ by more than 0.2 %, or when the comparator's decisions do not
   cross the threshold once each way.

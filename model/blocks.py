@@ -11,9 +11,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 VREF = 2.5
 VCM = VREF / 2
 
-# The level shifters' output inverters run from vref, so the DAC's switch gates and the
-# comparator's clock and enable swing from 0 to vref. Every block bench takes its high level here.
+# The level shifters that drive the DAC's switch gates run their output inverters from vref, and
+# the ones for the comparator's clock and enable from avdd.
 SHIFT_HIGH = VREF
+COMPARATOR_HIGH = "{vdd}"
 
 CLOCK_PERIOD = 100e-6
 BRIDGE_SOURCE = 2.5e3
@@ -269,7 +270,7 @@ def read_operating_point(path):
 REPEATS = 3
 
 
-def cfia_bench(setup, noise=True):
+def cfia_bench(setup, noise=True, ramp=False):
     """Amplifier with the DAC and the bench load: output at two codes and two bridge offsets each.
 
     Gmin and source stepping fail on the amplifier and a supply-ramp operating point takes seconds,
@@ -277,6 +278,9 @@ def cfia_bench(setup, noise=True):
     seed the second deck as nodesets. With the loop gain this high, Newton can also stop several mV
     short of the solution at the output while its steps are already below reltol, so each point is
     solved three times, each from the one before, and the last two must agree.
+
+    With ramp, every point is solved once from a supply ramp of its own and no nodesets. That is
+    about three times slower, and is kept for a run whose points disagree.
     """
     held = code_controls(HELD_CODE, 0)
     seed = nominal_zero(HELD_CODE)
@@ -296,8 +300,12 @@ def cfia_bench(setup, noise=True):
 
     points = cfia_points()
     body = cfia_circuit(held, seed)
-    body += [f".nodeset {name}={value:.12g}" for name, value in nodes.items()]
+    repeats = 1 if ramp else REPEATS
+    if not ramp:
+        body += [f".nodeset {name}={value:.12g}" for name, value in nodes.items()]
     body += [".options reltol=1e-5 vntol=1e-9 itl1=500", ".control"]
+    if ramp:
+        body.append("optran 1 0 0 0.5u 300u 100u")
     now = held
     expect = []
     for index, (code, offset) in enumerate(points + [(HELD_CODE, seed)]):
@@ -305,7 +313,7 @@ def cfia_bench(setup, noise=True):
         body += alter_controls(now, on)
         now = on
         body.append(f"alter voffset dc = {offset:.9e}")
-        for attempt in range(REPEATS):
+        for attempt in range(repeats):
             name = f"vout{index}_{attempt}"
             body += ["op", f"let {name} = v(outp) - v(outn)", f"print {name}", "destroy all"]
             expect.append(name)
@@ -327,7 +335,8 @@ def cfia_bench(setup, noise=True):
 
     settled = []
     for index in range(len(points) + 1):
-        last, before = found[f"vout{index}_{REPEATS - 1}"], found[f"vout{index}_{REPEATS - 2}"]
+        last = found[f"vout{index}_{repeats - 1}"]
+        before = found[f"vout{index}_{repeats - 2}"] if repeats > 1 else last
         if abs(last - before) > 2e-6:
             raise BenchError(f"cfia: point {index} still moves ({before:.9g}, then {last:.9g} V)")
         settled.append(last)
@@ -431,8 +440,8 @@ def comparator_bench(setup, impedance, noise=True):
         "Cloadn outn 0 20p",
         "Xcmp avdd dvdd 0 outp outn clk en i_cmp out comparator",
         "Cout out 0 5f",
-        f"Vclk clk 0 pulse({SHIFT_HIGH} 0 {FIRST_FALL:.9e} 5n 5n {CLOCK_PERIOD / 2:g} {CLOCK_PERIOD:g})",
-        f"Ven en 0 {SHIFT_HIGH}",
+        f"Vclk clk 0 pulse({COMPARATOR_HIGH} 0 {FIRST_FALL:.9e} 5n 5n {CLOCK_PERIOD / 2:g} {CLOCK_PERIOD:g})",
+        f"Ven en 0 {COMPARATOR_HIGH}",
         "* The default reltol moves decisions by up to 3.5 mV at the inputs and 1e-4 by 0.2 mV,",
         "* so it is tightened here.",
         ".options reltol=1e-5",

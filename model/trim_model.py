@@ -50,6 +50,15 @@ def build_model(setup, noise=True):
     """Run the block benches and return the model with its figures (input-referred, uV)."""
     dac = blocks.dac_bench(setup)
     readings, zout, out_noise = blocks.cfia_bench(setup, noise=noise)
+
+    # Newton from the held code's nodesets can land on a false point after a code change
+    # (seen once in 16 samples), which the two codes' gains expose. Solve again from ramps.
+    try:
+        gain_and_zeros(readings)
+    except BenchError as error:
+        print(f"model: {error}; the amplifier's points are solved again from supply ramps",
+              file=sys.stderr)
+        readings, zout, out_noise = blocks.cfia_bench(setup, noise=noise, ramp=True)
     impedance = blocks.fit_output_impedance(zout)
     comparator = blocks.comparator_bench(setup, impedance, noise=noise)
     return assemble(dac, readings, out_noise if noise else None, impedance, comparator)

@@ -216,23 +216,30 @@ def calibration_curve(run, out, corner="tt", offset_mv=20):
     figure.savefig(out)
 
 
-def residual_curve(run, out, corner="tt"):
+def residual_curve(run, model_run, out, corner="tt"):
     """Model residual against bridge offset, the samples and the nominal, with the transistors' points."""
     figure, axes = small_figure()
-    samples = sorted(glob.glob(os.path.join(run, "spec", "model", f"{corner}_sample_*", "residual_sweep.csv")))
-    nominal = os.path.join(run, "spec", "model", corner, "residual_sweep.csv")
-    if not samples or not os.path.exists(nominal):
-        fail(f"no model sweeps at {corner} in {run}")
-    for index, path in enumerate(samples):
-        offset, residual = np.loadtxt(path, delimiter=",", skiprows=1, unpack=True, usecols=(0, 1))
+    folders = glob.glob(os.path.join(model_run, "spec", "model", f"{corner}*"))
+    samples = sorted(glob.glob(os.path.join(folder, "residual_*.csv")) for folder in folders if "sample" in folder)
+    nominal = [glob.glob(os.path.join(folder, "residual_*.csv")) for folder in folders if "sample" not in folder]
+    if not samples or len(nominal) != 1 or len(nominal[0]) != 1:
+        fail(f"no model sweeps at {corner} in {model_run}")
+    for index, paths in enumerate(samples):
+        if len(paths) != 1:
+            fail(f"no single model sweep in the folder of {paths}")
+        offset, residual = np.loadtxt(paths[0], delimiter=",", skiprows=1, unpack=True, usecols=(0, 2))
         axes.plot(offset, residual, color="lightgray", linewidth=0.5, label="model, samples" if index == 0 else None)
-    offset, residual = np.loadtxt(nominal, delimiter=",", skiprows=1, unpack=True, usecols=(0, 1))
-    axes.plot(offset, residual, color="tab:blue", linewidth=0.8, label="model, nominal")
+    offset, residual = np.loadtxt(nominal[0][0], delimiter=",", skiprows=1, unpack=True, usecols=(0, 2))
+    axes.plot(offset, residual, color="tab:blue", linewidth=0.5, label="model, nominal")
+    points = 0
     for where, value, _ in read_values(run).get("residual", []):
         match = re.match(rf"{corner} bridge_offset_mv=(\S+)$", where)
         if match:
-            axes.plot(float(match.group(1)), value, "o", color="tab:red")
+            axes.plot(float(match.group(1)), value, "o", color="tab:red", label="transistors" if not points else None)
             axes.plot(float(match.group(1)), -value, "o", color="tab:red", fillstyle="none")
+            points += 1
+    if not points:
+        fail(f"no calib residual at {corner} in {run}")
     axes.axhline(150, color="gray", linestyle="--", linewidth=1)
     axes.axhline(-150, color="gray", linestyle="--", linewidth=1)
     axes.set_xlabel("bridge offset (mV)")
@@ -271,6 +278,7 @@ def symbol_picture(out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of a sign-off run of signoff/sirtrim.toml")
+    parser.add_argument("model_run", help="folder of a run of the model bench at tt with samples, over ±25 mV")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     args = parser.parse_args()
     curves = os.path.join(args.out, "curves")
@@ -280,7 +288,7 @@ def main():
     noise_curve(args.run, os.path.join(curves, "noise.png"))
     spectrum_curve(args.run, os.path.join(curves, "spectrum.png"))
     calibration_curve(args.run, os.path.join(curves, "calibration.png"))
-    residual_curve(args.run, os.path.join(curves, "residual.png"))
+    residual_curve(args.run, args.model_run, os.path.join(curves, "residual.png"))
     symbol_picture(os.path.join(curves, "symbol.png"))
 
 
