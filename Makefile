@@ -60,7 +60,7 @@ datasheet:
 
 # corners the sign-off leaves out, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := ss_hot_3v0 ss_hot_3v6 ff_cold_3v0 ff_cold_3v6 ff_hot_3v0 ss_cold_rclow
-CROSSING_BENCHES := por ac loop thd noise gm_noise supply
+CROSSING_BENCHES := por ac loop thd noise gm_noise supply lshift backfeed
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	@cat $^ > build/crossings/summary.log

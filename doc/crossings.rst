@@ -67,3 +67,28 @@ ss_cold_rclow  18.4          0.995      9.8            10.0           99.93     
 =============  ============  =========  =============  =============  =========  ===========
 
 The calibration ends at the nominal codes with the gain within 0.13 % of 100 at every crossing.
+
+Level shifter and supply order
+------------------------------
+
+The level shifter was redrawn after the runs above, with its input pair driven at the gates and its
+output stage on a supply of its own, so its bench and the backfeed bench were run again at the
+crossings. The tables above come from the earlier level shifter and were not run again.
+
+Run: ``signoff sim crossings/crossings.toml lshift`` and ``backfeed``, one run each at every crossing.
+
+=============  =============  ==============  ============  ==============  ===========  ===========
+corner         DAC bit        DAC bit         clk           clk             avdd pin     vref pin
+               rise, fall     swing (V)       rise, fall    swing (V)       (nA)         (uA)
+               (ns)                           (ns)
+=============  =============  ==============  ============  ==============  ===========  ===========
+ss_hot_3v0     0.6, 2.1       2.5             0.8, 2.5      3.0             0.77         3.14
+ss_hot_3v6     0.5, 1.5       2.5             0.6, 1.9      3.6             0.77         3.14
+ff_cold_3v0    0.5, 1.6       2.5             0.6, 1.8      3.0             0.52         4.30
+ff_cold_3v6    0.4, 1.1       2.5             0.5, 1.4      3.6             0.52         4.30
+ff_hot_3v0     0.5, 1.6       2.5             0.6, 2.0      3.0             0.77         4.05
+ss_cold_rclow  0.6, 1.9       2.5             0.7, 2.2      3.0             0.51         4.46
+=============  =============  ==============  ============  ==============  ===========  ===========
+
+Every level shifter switches with full swing within 2.5 ns, and with avdd held at 0 the avdd pin
+carries under 1 nA, against the 1 uA of the backfeed row.
