@@ -26,7 +26,7 @@ Run: ``make crossings``, the por, ac, loop, thd, noise, gm_noise and supply benc
 
 =============  =========  =========  =======  =====  =====  ======  =====  =====  ======  =====  ========  ======
 corner         avdd trip  dvdd trip  release  delay  por    bw      PM dm  PM cm  THD     noise  gm_noise  supply
-                                                     idd                                                  move
+                                                     idd                                                   move
 =============  =========  =========  =======  =====  =====  ======  =====  =====  ======  =====  ========  ======
 (unit)         V          V          us       us     uA     kHz     deg    deg    dB      nV     nV        uV
 ss_hot_3v0     2.880      1.164      78.0     77.3   1.02   35.96   87.5   83.4   -83.3   48.0   46.8      0.13

@@ -11,9 +11,9 @@ Features
 --------
 
 * Gain of 100 set by a resistor ratio, within 99 to 101 over corners and mismatch
-* Offset calibration at power-up, or whenever hold falls, over bridge offsets of ±25 mV
+* Offset calibration at power-up, or whenever hold falls, over a span of ±25 mV at the input
 * Residual input offset after calibration under 150 µV at every corner
-* Calibration in under 1.5 ms from a valid supply, ten clock periods at 10 kHz
+* Calibration complete within 1.5 ms of the supply reaching 3.0 V, with a 10 kHz clock
 * THD better than −66 dB at 1.6 Vpp differential output and 1 kHz
 * Bandwidth above 20 kHz, input noise under 50 nV/√Hz at 1 kHz
 * Power-on reset on avdd, dvdd and vref, which may arrive in any order
@@ -292,13 +292,40 @@ A calibration at +20 mV at tt: the differential output and the trial code agains
 
 .. image:: curves/calibration.png
 
-Residual offset against bridge offset at tt from the model, nominal and 16 mismatch samples, with
-the calibrations on transistors (filled and open dots, since the calib bench prints the magnitude).
+Residual offset against bridge offset at tt from the model, nominal and 16 mismatch samples, over
+±25 mV, with the calibrations on transistors at their five offsets. The calib testbench prints the
+residual's magnitude, so each is drawn at plus (filled) and minus (open) that value. Near ±25 mV the
+samples whose own offset takes the total past the span leave the plot, which is why the residual
+rows stop at ±20 mV.
 
 .. image:: curves/residual.png
 
 What is not met
 ---------------
 
+Every row of the specification is met at the three corners. One row of the project's own is not.
+The amplifier's own offset moves with avdd, by up to 22.6 uV (ss, mismatch sample 4) between 3.6 V
+and 2.77 V against a design limit of 15 uV. A trim made at the bottom of the supply range and then
+read at the top therefore carries up to about 23 uV more residual offset, which the residual rows
+leave out because each calibration is read at the supply it was made at. Six attempts at the tail
+currents' supply dependence did not close it, and the row stays listed as unmet.
+
+Some figures sit close to their limits or rest on estimates:
+
+* THD at ss is −72.05 dB, just inside the −72 dB stretch row.
+* The noise at the decision, which the model draws at each comparator decision, is an estimate
+  from .noise, because ngspice's devices make no noise in a transient.
+* At the crossings of the ranges that the three corners leave out (document "Crossings"), the
+  noise reaches 48.0 nV/√Hz (ss, 85 °C) and the power-on reset draws 2.16 uA at ff, −40 °C and
+  3.6 V, above the 2 uA that the design allows it.
+* The operating points of the thd, ac, noise and loop testbenches converge only through ngspice's
+  transient fallback.
+
 Runs behind this datasheet
 --------------------------
+
+The table and the curves of gain, noise, spectrum and calibration come from the run "sign-off",
+the ``signoff run`` of ``signoff/sirtrim.toml`` that ``.ci/run`` made in a clean clone. The
+residual curve comes from ``signoff sim signoff/sirtrim.toml model --corner tt --samples 16 --at
+span_mv=25``, which ``make datasheet`` runs first, and its transistor points from the run
+"sign-off". ``make datasheet`` writes ``doc/datasheet_table.rst`` and ``doc/curves/``.

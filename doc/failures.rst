@@ -41,7 +41,7 @@ outputs low, both drivers at the limit, the output common mode at 2.8 V and Gm2 
 now uses an unequal pair (1:3) whose mirror reaches 3 times the quiescent current.
 
 Impact ionisation in the PMOS cascodes at ss and -40 C
------------------------------------------------------
+------------------------------------------------------
 
 The differential loop gain at ss was 50 against 1800 at tt (loop bench). The PMOS cascodes of the
 folded stage drew 7 nA of substrate current (impact ionisation, strongest when cold) from their drains

@@ -159,13 +159,13 @@ flow.hold_slack_ns       ≥ 0          0.11 (fast)           flow bench
 flow.netlist_failures    0            0                     flow bench
 ======================== ============ ===================== ==========================================
 
-The logic bench was run with ``signoff sim signoff/sirtrim.toml logic`` (8 CPU-seconds) and the
-flow bench with ``signoff sim signoff/sirtrim.toml flow`` (6.2 CPU-minutes, most of it in
-detailed routing). The least setup slack is the cmp path, and the least hold slack is between the
+The figures are those of the run "sign-off", the ``signoff run`` that ``.ci/run`` made in a clean
+clone, where the logic bench took a few seconds and the flow bench 6.3 minutes, most of it in
+detailed routing. ``signoff sim signoff/sirtrim.toml logic`` and ``flow`` give the same figures. The least setup slack is the cmp path, and the least hold slack is between the
 two synchroniser flops at the fast corner, where the flow repaired hold to its 0.1 ns margin.
 The routed block is 76.1 um square and holds 39 flops, with 2213 um² of cells (43 % of the core),
 42 of them buffers that the flow added in its timing repair.
 
+The sign-off applies the planted fault to a copy and reruns the logic bench, which catches it.
 Not run: the gate-level testbench with the flow's delays (the netlist run is functional at unit
-delay), the comparator delay at tt and ff, and the planted fault under the sign-off itself, which
-was only applied by hand to a copy.
+delay) and the comparator delay at tt and ff.

@@ -144,54 +144,65 @@ transistors' code less the model's).
 Results
 -------
 
-The model ran at the three corners without mismatch, and at tt with the first two of the sign-off's
-fixed seeds. Every run below is ``signoff sim signoff/sirtrim.toml model`` with ``-j 2``: at tt
-``--samples 2`` (out ``build/signoff/model-tt2``), at ss and ff ``--samples 0``. The CPU time
-includes every ngspice run. The 16-sample runs of the row ``residual_model`` were not made.
+The figures below come from the run "sign-off", the ``signoff run`` of ``signoff/sirtrim.toml``
+that ``.ci/run`` made in a clean clone: the model bench at the three corners without mismatch
+(row ``model_nominal``) and with the sign-off's 16 fixed seeds (row ``residual_model``), and the
+agree bench at each corner's three edges. The CPU time includes every ngspice run.
 
-=========================  ========  ========  ========  ==========  ==========
-figure                     tt        ss        ff        tt, seed 1  tt, seed 2
-=========================  ========  ========  ========  ==========  ==========
-residual_uv                54.4      54.5      65.5      63.6        62.6
-residual_noiseless_uv      24.8      24.8      24.8      37.8        29.0
-gain                       99.948    99.942    99.933    99.873      100.03
+=========================  ========  ========  ========
+figure, nominal            tt        ss        ff
+=========================  ========  ========  ========
+residual_uv                54.4      51.1      65.5
+residual_noiseless_uv      24.8      24.8      24.8
+gain                       99.948    99.943    99.933
 dac_lsb_uv                 48.808    48.808    48.807
-dnl_lsb                    0.073     0.058     0.090     0.102       0.089
-inl_lsb                    0.043     0.034     0.052     0.079       0.079
+dnl_lsb                    0.073     0.058     0.090
+inl_lsb                    0.043     0.034     0.052
 superposition_error_uv     0.038     0.039     0.030
 held_level_uv              24.09     24.16     24.01
-vos_uv                     0.0001    -0.0001   0.0001    -217        -588
-cmp_offset_uv              0.26      -0.26     -0.26     13.2        -4.5
-cmp_hysteresis_uv          0.0       0.0       0.0
-cmp_kickback_uv            0.47      0.37      0.55
-noise_uv_rms               10.05     8.27      11.75     10.02       10.02
+cmp_offset_uv              0.26      0.26      0.26
+cmp_kickback_uv            0.47      0.37      0.54
+noise_uv_rms               10.05     8.27      11.75
 zout_ohm                   33.6      43.6      38.0
-cpu_s                      46.1      50.6      45.3      49.9        64.5
-=========================  ========  ========  ========  ==========  ==========
+cpu_s                      63.6      61.6      58.7
+=========================  ========  ========  ========
+
+=========================  ================  ================  ================
+over the 16 samples        tt                ss                ff
+=========================  ================  ================  ================
+residual_uv                53.9 to 76.9      47.3 to 71.2      60.4 to 75.7
+vos_uv                     -613 to 1160      -633 to 1083      -631 to 1224
+cmp_offset_uv              -17.1 to 12.5     -19.2 to 13.5     -16.6 to 13.0
+dnl_lsb, largest           0.102             0.087             0.119
+cpu_s                      54 to 249         55 to 283         54 to 83
+=========================  ================  ================  ================
 
 The worst residual is half an LSB plus about four standard deviations of the noise, as expected
-from 8001 offsets. The comparator's hysteresis is below the 0.75 uV resolution of its ramp at every
-corner. The run at seed 2 took 64.5 CPU seconds on a machine shared with two other simulations,
-above the minute that a model run is meant to take. Most of the time goes to the amplifier's
-operating points (see the design failures, "Operating points of the amplifier short of the
-solution") and to the comparator's transient at reltol 1e-5.
+from 8001 offsets. Without mismatch the amplifier and the comparator are symmetric, so their
+offsets read well under a microvolt. The comparator's hysteresis is below the resolution of its
+ramp at every corner. Two of the 48 sample runs (tt sample 14 and ss sample 11) needed the
+amplifier's points solved again from ramps, which took them to 4 to 5 CPU minutes. The others took
+54 to 83 CPU seconds, a little above the minute that a model run is meant to take, on a machine
+running eight simulations at once.
 
-Agreement at tt, ``signoff sim signoff/sirtrim.toml agree --corner tt --at edge=-1,0,1 -j 2``. The
-model's bin of code 777 runs from 12.959132 to 13.008059 mV.
+Agreement at every corner, nominal. The model's bin of code 777 runs from about 12.959 to
+13.008 mV at each corner, and the transistors' calibration lands in it at every edge.
 
-====  ==================  ==========  ================  ======================  ========
-edge  bridge offset (mV)  codes       model residual    transistor residual     delta
-====  ==================  ==========  ================  ======================  ========
--1    12.969132           777, 777    -14.28 uV         -14.65 uV               0.37 uV
-0     12.983595           777, 777    0.18 uV           -0.19 uV                0.37 uV
-+1    12.998059           777, 777    14.65 uV          14.28 uV                0.37 uV
-====  ==================  ==========  ================  ======================  ========
+======  ========================  ==========  ==========  ==========
+corner  delta (uV), edges         code at -1  code at 0   code at +1
+        -1, 0, +1                 (model,     (model,     (model,
+                                  trans.)     trans.)     trans.)
+======  ========================  ==========  ==========  ==========
+tt      0.1054, 0.1055, 0.1055    777, 777    777, 777    777, 777
+ss      0.0690, 0.0692, 0.0694    777, 777    777, 777    777, 777
+ff      0.0863, 0.0865, 0.0866    777, 777    777, 777    777, 777
+======  ========================  ==========  ==========  ==========
 
-Each calibration took about 5 CPU minutes at reltol 1e-4. At ss the same command was stopped after
-edges -1 and 0, which both gave code 777 on both sides and a delta of 0.19 uV. Edge +1 at ss and
-every edge at ff were not run.
+Each agree run took about 6 CPU minutes, five of them in the calibration at reltol 1e-4. agree runs
+without mismatch only, as its rows ask, so the model's thresholds were not compared with the
+transistors' at a mismatch sample.
 
 The planted fault ``tests/faults/dac_leg_short.patch`` (leg 7 of the p-side thermometer at 12 units
-of 16) was checked by hand at tt, in a copy with the patch applied and ``make all``: the model reads
-a DNL of 10.5 LSB and a worst residual of 537.9 uV, noise included, and 537.9 uV without it, so
-``model_nominal`` fails there.
+of 16) is caught by the sign-off, which applies it to a copy and reruns ``model_nominal`` at each
+corner. Checked by hand at tt before, the model read a DNL of 10.5 LSB and a worst residual of
+537.9 uV with the fault in place.

@@ -11,6 +11,7 @@ import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
+import matplotlib.ticker
 import matplotlib.pyplot as plt
 import numpy as np
 
@@ -159,6 +160,9 @@ def noise_curve(run, out):
         frequency, density = columns(os.path.join(run_folder(run, "noise", corner), "noise_density.txt"), 1)
         axes.loglog(frequency, density * 1e9, color=COLORS[corner], label=corner)
     axes.axhline(50, color="gray", linestyle="--", linewidth=1)
+    axes.set_yticks([30, 40, 50, 70, 100, 200])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/√Hz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -222,8 +226,8 @@ def residual_curve(run, model_run, out, corner="tt"):
     folders = glob.glob(os.path.join(model_run, "spec", "model", f"{corner}*"))
     samples = sorted(glob.glob(os.path.join(folder, "residual_*.csv")) for folder in folders if "sample" in folder)
     nominal = [glob.glob(os.path.join(folder, "residual_*.csv")) for folder in folders if "sample" not in folder]
-    if not samples or len(nominal) != 1 or len(nominal[0]) != 1:
-        fail(f"no model sweeps at {corner} in {model_run}")
+    if len(samples) != 16 or len(nominal) != 1 or len(nominal[0]) != 1:
+        fail(f"no nominal and 16 sample sweeps of the model at {corner} in {model_run}")
     for index, paths in enumerate(samples):
         if len(paths) != 1:
             fail(f"no single model sweep in the folder of {paths}")
@@ -242,6 +246,7 @@ def residual_curve(run, model_run, out, corner="tt"):
         fail(f"no calib residual at {corner} in {run}")
     axes.axhline(150, color="gray", linestyle="--", linewidth=1)
     axes.axhline(-150, color="gray", linestyle="--", linewidth=1)
+    axes.set_ylim(-250, 250)
     axes.set_xlabel("bridge offset (mV)")
     axes.set_ylabel("residual offset (µV)")
     axes.grid(True, alpha=0.3)

@@ -66,18 +66,19 @@ once vref has settled.
 The figures below come from the `signoff run` of both configurations that `.ci/run` made in a clean
 clone (the run "sign-off"). Each is the worst over the three corners (tt: 3.3 V, 27 °C; ss: 3.0 V,
 −40 °C, high R and C; ff: 3.6 V, 85 °C, low R and C), over the row's bridge offsets and, where the
-row says so, over four fixed-seed mismatch samples. The limits are the specification's or, below
+row says so, over its fixed-seed mismatch samples (four on transistors, 16 in the model). The limits are the specification's or, below
 the line, the project's own. gm_core is simulated as extracted from its layout (capacitance only),
 and every other block from its schematic with estimated wire loads.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| residual offset after trim (calib, five offsets) | ≤ 150 µV | 23.3 µV | tt, 11.3 mV |
-| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 28.7 µV | ff, −20 mV, sample 3 |
+| residual offset after trim (calib, five offsets) | ≤ 150 µV | 23.0 µV | ss, 11.3 mV |
+| residual offset, model, 16 mismatch samples | ≤ 150 µV | 76.9 µV | tt, sample 16 |
+| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 28.1 µV | ss, −20 mV, sample 4 |
 | calibration time | ≤ 1.5 ms | 1.237 ms | ff |
 | supply current after calibration | ≤ 240 µA | 138.2 µA | tt |
 | gain to a 5 mV bridge step (function, function_typical) | 99 to 101 | 99.93 to 99.95 V/V | ff, tt |
-| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.86 to 100.40 V/V | ss, sample 4 |
+| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.86 to 100.40 V/V | ff, ss |
 | THD at 1.6 Vpp and 1 kHz (stretch −72 dB) | ≤ −66 dB | −72.05 dB | ss |
 | −3 dB bandwidth | ≥ 20 kHz | 36.2 kHz | ss |
 | input-referred noise at 1 kHz | ≤ 50 nV/√Hz | 43.1 nV/√Hz | ff |
@@ -85,14 +86,21 @@ and every other block from its schematic with estimated wire loads.
 | phase margin, common-mode loop | ≥ 45° | 65.8° | ff |
 | start-up (10 µs and 1 ms ramps) | ≤ 100 µs | 68.6 µs | ss, 10 µs |
 | start-up order (dvdd, vref 100 µs early or 500 µs late) | ≤ 100 µs | 67.5 µs | ss |
+| model residual less the transistors', mid-bin near +13 mV | ≤ 40 µV | 0.11 µV | tt |
+| logic bench: failed checks; cases | 0; ≥ 1024 | 0; 1093 | |
+| reset test: unknown outputs | 0 | 0 | |
+| flow: routing, DRC and antenna violations | 0 | 0 | |
+| flow: worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 48997 ns; 0.11 ns | slow; fast |
 | gm_core alone, noise at 1 kHz with fcsum as load (extracted) | ≤ 50 nV/√Hz | 42.2 nV/√Hz | ff |
-| residual offset, model over mismatch; model against transistors | | not built yet | |
-| logic bench, reset test and flow | | not built yet | |
 | *project rows* | | | |
+| residual offset, model without mismatch | ≤ 150 µV | 65.5 µV | ff |
+| transistors' code less the model's, 10 µV inside each edge of the bin | 0 | 0 | every corner |
+| self-checking bench on the flow's final netlist | 0 | 0 | |
+| avdd pin current with avdd at 0, dvdd and vref present | ≤ 1 µA | 0.0008 µA | ff |
 | overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 32.6 µs | ss, nominal, −45 mV trial |
 | Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.995 | ss, 2.77 V |
-| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 22.5 µV (open) | ss, sample 4 |
-| residual after hold, vref rising over 1 ms | ≤ 150 µV | 12.6 µV | ff, +20 mV |
+| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 22.6 µV (open) | ss, sample 4 |
+| residual after hold, vref rising over 1 ms | ≤ 150 µV | 11.7 µV | tt, +20 mV |
 | code and gain beyond the span (±30 mV) | 1023, 0; 99 to 101 | 1023, 0; 99.92 V/V | ff |
 | por: avdd rising trip, four samples | 2.80 to 2.95 V | 2.869 to 2.896 V | |
 | por: dvdd rising trip, four samples | ≤ 1.50 V | 1.413 V | ss, sample 4 |
@@ -103,11 +111,15 @@ amplifier's own, from the final code and the residual), which gates nothing. Ove
 samples the amplifier's own offset lies between −0.72 and +0.82 mV (calib, ±20 mV, the three
 corners).
 
-Every row of the lock that is built is met at tt, ss and ff. `signoff/pending` lists what is not:
-the offset's move with the supply, a row of the project's own, misses its 15 µV at ss (the design
-failures document the six attempts), and the model of errors and noise, the logic's own bench and
-its flow are not built yet. The sign-off therefore ends SIGNOFF OPEN for sirtrim and SIGNOFF PASS
-for gm_core.
+Every row of the lock is met at tt, ss and ff, and so is every row of the project's own but one.
+`signoff/pending` lists that one: the offset's move with the supply misses its 15 µV at ss (the
+design failures document the six attempts). The sign-off therefore ends SIGNOFF OPEN for sirtrim
+and SIGNOFF PASS for gm_core. The model's figures come from block simulations at the same corner
+and seed, and its noise at each decision is an estimate from .noise.
+
+The datasheet (`doc/datasheet.rst`) gives the IP's characteristics with minimum, typical and
+maximum over the corners, its curves, and how to connect and use it. Its table and curves are made
+by `make datasheet` from the run "sign-off".
 
 Runs outside CI are recorded in the documents "Recorded runs" (a calibration at avdd 2.96 V read at
 3.6 V, a 10 ms reference covered by hold) and "Crossings" (slow and hot, fast and cold, fast and hot
@@ -166,8 +178,10 @@ some cases feed a broken input that the bench must refuse.
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
 recorded runs, and `make logic`, `make flow` and `make search-png` run the search's benches by hand.
-On a clean clone with an empty HOME, `.ci/run` took 16 min 15 s on 8 cores (112 CPU-minutes, the
-run "sign-off").
+On a clean clone with an empty HOME, `.ci/run` took 54 min on 8 cores (the run "sign-off"). The
+specification aims CI at 30 minutes, which this misses. The calib
+testbench alone runs 39 calibrations of about 3.3 minutes each, the model 51 runs of about a minute,
+and agree 9 calibrations of about 6 minutes at a tighter tolerance.
 
 ## Layout of the repository
 
