@@ -255,7 +255,7 @@ The model
 above: G, the amplifier's own offset, the DAC's 1024 levels with their DNL and INL, the comparator's
 threshold (offset, kickback and hysteresis) divided by G, and the noise at each decision. It takes
 every parameter from short block simulations that it runs at the corner and mismatch sample it is
-given, runs the search exactly as the RTL does over bridge offsets from −20 to +20 mV, 10 µV apart,
+given, runs the search exactly as the RTL does over bridge offsets from −20 to +20 mV, 5 µV apart,
 with seeded noise at each decision, and reports the worst residual. ``make model`` prints it at tt
 with its parameters. The sign-off runs it at every corner, nominal and with 16 mismatch samples, and
 compares it with a calibration on transistors at the same corner (the agreement row).
