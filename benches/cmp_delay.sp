@@ -10,8 +10,8 @@ Xbias avdd 0 avdd avdd avdd avdd i_cmp bias
 * clk and en reach the comparator through level shifters, as in the core
 Vclk clk 0 pulse(0 {dvdd} 0 5n 5n 50u 100u)
 Ven en 0 {dvdd}
-Xlsclk dvdd avdd 0 clk clk_a clkb_a lshift
-Xlsen dvdd avdd 0 en en_a enb_a lshift
+Xlsclk dvdd avdd avdd 0 clk clk_a clkb_a lshift
+Xlsen dvdd avdd avdd 0 en en_a enb_a lshift
 
 * inputs about vref/2, stepped on each rising edge and latched on the falling one.
 * The sign alternates, so cmp changes on every decision, and the overdrive falls

@@ -336,3 +336,18 @@ could not leave. Solved from a supply ramp of its own and without nodesets, the 
 when they disagree, solves every point again from its own ramp. That run took 179 CPU seconds in
 place of about 60. Run: ``signoff sim signoff/sirtrim.toml model --corner tt --samples 16``, then the
 model's command alone on sample 14's header and netlist.
+
+A comparator decision at 0.1 mV after the level shifter changed
+----------------------------------------------------------------
+
+The comparator delay bench was written while the level shifter still had its old ports, and after
+the two were merged it still wired the shifters for clk and en with six nodes where there are now
+seven. With the shifters' output supply on avdd, as in the core, the bench gives 4.7 ns at tt with
+every decision right. At ss its decisions at 10 mV and 1 mV take 4.9 to 6.3 ns, but its decision at
++0.1 mV at the comparator's inputs, which follows a decision at -1 mV, comes out low, so the bench
+prints no figure. Before the redraw, the same decisions were all right at ss (6.1 ns). 0.1 mV at the
+comparator is 1 uV at the bridge, far under the model's resolution and under the 10 uV by which the
+agree_code row places its offsets inside a bin's edges, which holds at ss. The cause, a memory of
+the previous decision at ss or a change in the clock edge from the new level shifter, was not found,
+and this is not fixed. Run: ``signoff sim signoff/sirtrim.toml cmp_delay --corner ss`` and
+``--corner tt``.

@@ -119,11 +119,16 @@ inputs           driven by sky130_fd_sc_hd__buf_2
 ================ ============================================================================
 
 cmp is timed from the falling edge because that is when the comparator latches. The comparator's
-delay from the falling edge of clk at the search to cmp crossing dvdd/2 is 6.1 ns at ss, through
-the level shifters that clock and enable it and into 20 fF (``cmp_delay`` bench, overdrive 10 mV
-down to 0.1 mV, ``signoff sim signoff/sirtrim.toml cmp_delay --corner ss``). The budget of 1 us
-leaves room for a decision on a far smaller overdrive and still costs nothing against the 50 us
-half period.
+delay runs from the falling edge of clk at the search to cmp crossing dvdd/2, through the level
+shifters that clock and enable it and into 20 fF. The ``cmp_delay`` bench steps the overdrive at the
+comparator's inputs from 10 mV down to 0.1 mV
+(``signoff sim signoff/sirtrim.toml cmp_delay --corner ss``). With the level shifter as built now,
+it prints 4.7 ns at tt. At ss its decisions at 10 mV and 1 mV take 4.9 to 6.3 ns (read from its
+log), but its decision at +0.1 mV, which follows one at -1 mV, comes out wrong, so the bench prints
+no figure there (design failures, "A comparator decision at 0.1 mV after the level shifter
+changed"). Before the level shifter was redrawn, the same bench gave 6.1 ns at ss with every
+decision right. The budget of 1 us leaves room for a decision on a far smaller overdrive and still
+costs nothing against the 50 us half period.
 
 After the flow, ``flow/reports.py`` reads the reports and prints the figures:
 
