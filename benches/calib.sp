@@ -14,6 +14,12 @@ Rhold hold 0 200
 
 .include $ROOT/benches/whole_ip.inc
 
+* KLU gave the same code, residual and gain as the default Sparse solver at tt,
+* +0.6 mV (code 523, 13.169 uV, 99.9487) in 0.73 of the CPU time. A 4 us maximum step
+* kept them at tt but at ss +-20 mV made ngspice reject steps just after clock edges that
+* Icarus had already run to, which it cannot take back (time reversal), so the step stays 1 us.
+.options klu
+
 .control
 save avdd dvdd vref done outp outn inp inn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vavdd#branch vdvdd#branch
 tran 0.2u 1.85m 0 1u

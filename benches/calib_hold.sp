@@ -18,6 +18,9 @@ Rhold holds hold 200
 
 .include $ROOT/benches/whole_ip.inc
 
+* KLU: the same calibration figures as Sparse on calib at tt in 0.73 of the CPU time.
+.options klu
+
 .tran 0.2u {t_step+100u} 0 1u
 
 .control

@@ -98,6 +98,9 @@ Rload outp outn 100k
 Cloadp outp 0 20p
 Cloadn outn 0 20p
 
+* KLU: the same calibration figures as Sparse on calib at tt in 0.73 of the CPU time.
+.options klu
+
 .control
 save outp outn pdir pback xamp.xgm.t2 xamp.xgm.s2p xamp.xgm.s2n
 tran 0.1u 500u 0 0.5u
