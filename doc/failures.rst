@@ -351,3 +351,18 @@ agree_code row places its offsets inside a bin's edges, which holds at ss. The c
 the previous decision at ss or a change in the clock edge from the new level shifter, was not found,
 and this is not fixed. Run: ``signoff sim signoff/sirtrim.toml cmp_delay --corner ss`` and
 ``--corner tt``.
+
+Time reversal in the co-simulation at a 4 us step
+-------------------------------------------------
+
+To shorten CI, the calibration benches were moved to ngspice's KLU solver, which gave the same code,
+residual and gain as the Sparse solver on calib at tt, +0.6 mV, in 0.73 of the CPU time. A 4 us
+maximum step on top of it also kept those figures, and the codes at ss for -9.7, 0.6 and 11.3 mV.
+At ss, +-20 mV with four mismatch samples, 7 of 10 calibrations then printed "time reversal in
+Icarus Shim VPI": a few ns after a clock edge at 540 or 840 us ngspice rejected a step that the
+search's co-simulation had already been run to, and d_cosim cannot take Icarus back. The printed
+figures were still the 1 us ones (code 921, 11.682 uV at +20 mV), but a run with an error in its
+log is not a result. The fix is to keep the 1 us step with KLU: the same ten runs had no error, and
+their worst residual over mismatch, 28.06 uV at -20 mV, sample 4, is the one of the 1 us Sparse runs.
+Run: ``signoff sim signoff/sirtrim.toml calib --corner ss --samples 4 --at bridge_offset_mv=-20,20``,
+once at each step.

@@ -198,7 +198,9 @@ ss      0.0690, 0.0692, 0.0694    777, 777    777, 777    777, 777
 ff      0.0863, 0.0865, 0.0866    777, 777    777, 777    777, 777
 ======  ========================  ==========  ==========  ==========
 
-Each agree run took about 6 CPU minutes, five of them in the calibration at reltol 1e-4. agree runs
+Each agree run took about 6 CPU minutes, five of them in the calibration at reltol 1e-4. With the
+calibration on ngspice's KLU solver, the CI run "klu" took 119 s an agree run, 95 s of it in the
+calibration, with the same codes and deltas within 0.0001 uV of those above. agree runs
 without mismatch only, as its rows ask, so the model's thresholds were not compared with the
 transistors' at a mismatch sample.
 
