@@ -18,7 +18,8 @@ Rhold holds hold 200
 
 .include $ROOT/benches/whole_ip.inc
 
-* KLU: the same calibration figures as Sparse on calib at tt in 0.73 of the CPU time.
+* KLU in place of the default Sparse solver, to shorten CI: worst hold_residual 11.71547 uV
+* in the CI run "klu" against 11.71549 uV on Sparse in the run before it ("klu-baseline").
 .options klu
 
 .tran 0.2u {t_step+100u} 0 1u

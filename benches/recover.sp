@@ -98,7 +98,8 @@ Rload outp outn 100k
 Cloadp outp 0 20p
 Cloadn outn 0 20p
 
-* KLU: the same calibration figures as Sparse on calib at tt in 0.73 of the CPU time.
+* KLU in place of the default Sparse solver, to shorten CI: every recover row's worst figure the
+* same to its printed digits in the CI run "klu" as on Sparse in "klu-baseline" (32.5936 us).
 .options klu
 
 .control

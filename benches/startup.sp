@@ -55,7 +55,8 @@ Ccode7 code7 0 5f
 Ccode8 code8 0 5f
 Ccode9 code9 0 5f
 
-* KLU: the same calibration figures as Sparse on calib at tt in 0.73 of the CPU time.
+* KLU in place of the default Sparse solver, to shorten CI: worst startup 68.5837 us in the CI
+* run "klu" as on Sparse in "klu-baseline", startup_order 67.5429 against 67.5321 us.
 .options klu
 
 .control

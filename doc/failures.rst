@@ -363,6 +363,7 @@ Icarus Shim VPI": a few ns after a clock edge at 540 or 840 us ngspice rejected 
 search's co-simulation had already been run to, and d_cosim cannot take Icarus back. The printed
 figures were still the 1 us ones (code 921, 11.682 uV at +20 mV), but a run with an error in its
 log is not a result. The fix is to keep the 1 us step with KLU: the same ten runs had no error, and
-their worst residual over mismatch, 28.06 uV at -20 mV, sample 4, is the one of the 1 us Sparse runs.
+their worst residual over mismatch, 28.06185 uV at -20 mV, sample 4, is the one that the same ten
+calibrations gave on Sparse in the CI run "klu-baseline".
 Run: ``signoff sim signoff/sirtrim.toml calib --corner ss --samples 4 --at bridge_offset_mv=-20,20``,
 once at each step.
