@@ -178,13 +178,16 @@ some cases feed a broken input that the bench must refuse.
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
 recorded runs, and `make logic`, `make flow` and `make search-png` run the search's benches by hand.
-On a clean clone with an empty HOME, `.ci/run` took 17.7 min on 8 cores (the run "klu", with the
-calibration benches on ngspice's KLU solver), within the specification's 30 minutes. On the same
-machine the commit before the change took 20.7 min (the run "klu-baseline"), and the run "sign-off"
-took 54 min when it was made. In "klu" the sirtrim sign-off's spec check took 854 s: the 39
+On a clean clone with an empty HOME, `.ci/run` took 17.7 and 22.0 min on 8 cores (the runs "klu"
+and "klu-final", whose benches differ only in comments, with the calibration benches on ngspice's
+KLU solver), within the specification's 30 minutes. On the same machine the commit before KLU took
+20.7 min (the run "klu-baseline"), and the run "sign-off" took 54 min when it was made. The spread
+between runs of the same benches here is larger than what KLU saves, which was measured as CPU time
+on one calibration (0.73 of Sparse's). In "klu" the sirtrim sign-off's spec check took 854 s: the 39
 calibrations of calib took 57 s each on average, the 9 agree runs 119 s each (95 s of it in the
-calibration at reltol 1e-4) and the 51 model runs 28 s each. "klu" gave every figure of the results
-table again to the digits shown there, with the same verdicts.
+calibration at reltol 1e-4) and the 51 model runs 28 s each. "klu" and "klu-final" gave the same
+figures, and every figure of the results table again to the digits shown there, with the same
+verdicts.
 
 ## Layout of the repository
 
