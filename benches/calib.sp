@@ -15,7 +15,8 @@ Rhold hold 0 200
 .include $ROOT/benches/whole_ip.inc
 
 * KLU gave the same code, residual and gain as the default Sparse solver at tt,
-* +0.6 mV (code 523, 13.169 uV, 99.9487) in 0.73 of the CPU time, and in the CI run "klu" a worst
+* +0.6 mV (code 523, 13.169 uV, 99.9487) in 0.73 of the CPU time (this deck run by hand with
+* ngspice's rusage, the run "solver-profile": 156 against 215 s user time), and in the CI run "klu" a worst
 * residual of 22.9535 against 22.95343 uV on Sparse ("klu-baseline"). A 4 us maximum step
 * kept them at tt but at ss +-20 mV made ngspice reject steps just after clock edges that
 * Icarus had already run to, which it cannot take back (time reversal), so the step stays 1 us.

@@ -356,7 +356,8 @@ Time reversal in the co-simulation at a 4 us step
 -------------------------------------------------
 
 To shorten CI, the calibration benches were moved to ngspice's KLU solver, which gave the same code,
-residual and gain as the Sparse solver on calib at tt, +0.6 mV, in 0.73 of the CPU time. A 4 us
+residual and gain as the Sparse solver on calib at tt, +0.6 mV, in 0.73 of the CPU time (156 against
+215 s user time, calib run by hand with ngspice's rusage, the run "solver-profile"). A 4 us
 maximum step on top of it also kept those figures, and the codes at ss for -9.7, 0.6 and 11.3 mV.
 At ss, +-20 mV with four mismatch samples, 7 of 10 calibrations then printed "time reversal in
 Icarus Shim VPI": a few ns after a clock edge at 540 or 840 us ngspice rejected a step that the

@@ -183,7 +183,7 @@ and "klu-final", whose benches differ only in comments, with the calibration ben
 KLU solver), within the specification's 30 minutes. On the same machine the commit before KLU took
 20.7 min (the run "klu-baseline"), and the run "sign-off" took 54 min when it was made. The spread
 between runs of the same benches here is larger than what KLU saves, which was measured as CPU time
-on one calibration (0.73 of Sparse's). In "klu" the sirtrim sign-off's spec check took 854 s: the 39
+on one calibration (0.73 of Sparse's, the run "solver-profile" of calib at tt, +0.6 mV). In "klu" the sirtrim sign-off's spec check took 854 s: the 39
 calibrations of calib took 57 s each on average, the 9 agree runs 119 s each (95 s of it in the
 calibration at reltol 1e-4) and the 51 model runs 28 s each. "klu" and "klu-final" gave the same
 figures, and every figure of the results table again to the digits shown there, with the same
