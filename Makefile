@@ -21,15 +21,18 @@ build/rtl/search.vvp: rtl/search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the drawn core; Magic writes every cell it draws into its working folder
+# drawn blocks; each Magic run has a working folder of its own, since Magic writes every cell it
+# draws there and the generators' cell names repeat from block to block
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := gm_core
 
-layout: build/layout/gm_core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/gm_core.gds: layout/gm_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gm_core.tcl </dev/null >magic.log 2>&1 \
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
+	cd build/layout/$*.work && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -5 magic.log; exit 1; }
+	cp build/layout/$*.work/$*.gds $@
 
 calib: all
 	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
