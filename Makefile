@@ -49,6 +49,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== search loaded under a path with capitals"; /usr/bin/python3 tests/search_path.py || status=1; \
 	echo "== bench measurements"; python3 tests/measure.py || status=1; \
 	echo "== top-level symbol"; python3 tests/symbol.py || status=1; \
 	echo "== logic and flow report tests"; /usr/bin/python3 tests/logic.py || status=1; \

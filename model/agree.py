@@ -25,9 +25,28 @@ def placed_offset(model, edge):
     return code, offset, low, high
 
 
+SEARCH = ROOT / "build" / "rtl" / "search.vvp"
+SEARCH_ARGUMENT = '"$ROOT/build/rtl/search.vvp"'
+
+
+def local_search(text, folder):
+    """The text with the compiled search copied into the deck's folder and named from there.
+
+    ngspice lowercases the path in a d_cosim model line, so a project under a path with capitals
+    would not load the search. The deck runs in its folder, so the copy's lowercase name is enough.
+    """
+    if SEARCH_ARGUMENT not in text:
+        raise BenchError(f"no d_cosim argument {SEARCH_ARGUMENT} to place")
+    if not SEARCH.is_file():
+        raise BenchError(f"{SEARCH} is missing (make rtl)")
+    (folder / "search.vvp").write_bytes(SEARCH.read_bytes())
+    return text.replace(SEARCH_ARGUMENT, '"search.vvp"')
+
+
 def resolved_top(folder):
-    """spice/sirtrim.spice with $ROOT and its relative includes made absolute, for a deck elsewhere."""
-    text = (ROOT / "spice" / "sirtrim.spice").read_text().replace("$ROOT", str(ROOT))
+    """spice/sirtrim.spice with the search copied beside it and its other paths made absolute."""
+    text = local_search((ROOT / "spice" / "sirtrim.spice").read_text(), folder)
+    text = text.replace("$ROOT", str(ROOT))
     text = re.sub(r"^\.include\s+(?!/)(\S+)", lambda m: f".include {ROOT}/spice/{m[1]}", text,
                   flags=re.M | re.I)
     path = folder / "sirtrim.spice"
