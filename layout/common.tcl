@@ -24,6 +24,7 @@ proc contact {kind least x0 y0 x1 y1} {
 
 proc via1 {x0 y0 x1 y1} { contact via1 0.26 $x0 $y0 $x1 $y1 }
 proc via2 {x0 y0 x1 y1} { contact via2 0.28 $x0 $y0 $x1 $y1 }
+proc via3 {x0 y0 x1 y1} { contact via3 0.32 $x0 $y0 $x1 $y1 }
 proc mcon {x0 y0 x1 y1} { contact mcon 0.17 $x0 $y0 $x1 $y1 }
 
 proc pin {name layer x0 y0 x1 y1} {

@@ -38,18 +38,10 @@ N 300 -170 300 -100 {lab=scm}
 N 200 -100 300 -100 {lab=scm}
 N 300 -100 300 -30 {lab=scm}
 N 200 -100 200 -30 {lab=scm}
-N 300 -100 420 -100 {lab=scm}
-N 420 -100 560 -100 {lab=scm}
+N 300 -100 560 -100 {lab=scm}
 C {lab_wire.sym} 500 -100 0 0 {name=l4 sig_type=std_logic lab=scm}
 T {MIM 32 x 32: lead across
 the sense for the cm loop} 20 -130 0 0 0.2 0.2 {}
-C {capa.sym} 420 -50 0 0 {name=Cw_scm
-m=1
-value=5f
-}
-N 420 -100 420 -80 {lab=scm}
-C {lab_pin.sym} 420 -20 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {wire load} 435 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 2 1 {name=CSN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 0 0 1 {name=RSN1
 L=423.5
@@ -141,38 +133,39 @@ N 800 -180 800 -130 {lab=dref}
 C {lab_wire.sym} 800 -150 0 0 {name=l13 sig_type=std_logic lab=dref}
 T {matching load
 on the vcm side} 860 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 -100 0 0 {name=M1
-W=20
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 -100 0 0 {name=M1[1:0]
+W=10
 L=2
 nf=1
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 600 -100 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -100 0 1 {name=M2
-W=20
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -100 0 1 {name=M2[1:0]
+W=10
 L=2
 nf=1
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 800 -100 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {error pair, 20/2 in
-weak inversion for gain} 630 -70 0 0 0.2 0.2 {}
+T {error pair, 20/2 a side in weak
+inversion for gain, as two 10/2
+units for the common centroid} 630 -70 0 0 0.2 0.2 {}
 N 600 -70 600 -20 {lab=s}
 N 800 -70 800 -20 {lab=s}
 N 600 -20 700 -20 {lab=s}
@@ -225,16 +218,8 @@ vcm = vref/2} 1110 -300 0 0 0.2 0.2 {}
 N 1050 -190 1050 -100 {lab=vcm}
 N 1050 -100 1050 -80 {lab=vcm}
 N 840 -100 1050 -100 {lab=vcm}
-N 1050 -100 1150 -100 {lab=vcm}
-N 1150 -100 1260 -100 {lab=vcm}
+N 1050 -100 1260 -100 {lab=vcm}
 C {lab_wire.sym} 960 -100 0 0 {name=l20 sig_type=std_logic lab=vcm}
-C {capa.sym} 1150 -50 0 0 {name=Cw_vcm
-m=1
-value=5f
-}
-N 1150 -100 1150 -80 {lab=vcm}
-C {lab_pin.sym} 1150 -20 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {wire load} 1165 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -50 2 0 {name=RV2
 L=423.5
 model=res_high_po_0p69

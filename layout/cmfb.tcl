@@ -1,0 +1,362 @@
+# cmfb layout: sense network and vref/2 divider in one bank about the centre line, a sense cap on each
+# side, then rows of PMOS loads, error pairs and tails, wired to a channel of risers on the right
+
+if {[catch {
+
+source [file join [file dirname [info script]] common.tcl]
+
+# The sense caps are 32 um a side, past the generator's 30 um limit, so the kit's draw proc is
+# called directly in a cell of their own.
+load cmfb_cap -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+    [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 32 l 32}]
+
+load cmfb -silent
+
+# unit devices
+proc nmos {w l nf} {
+    return [device sky130_fd_pr__nfet_g5v0d10v5 \
+        [dict create w $w l $l nf $nf guard 0 topc 1 botc 1 full_metal 1]]
+}
+proc pmos {w l nf} {
+    return [device sky130_fd_pr__pfet_g5v0d10v5 \
+        [dict create w $w l $l nf $nf guard 0 topc 1 botc 1 full_metal 1]]
+}
+
+set pair_unit   [nmos 10 2 1]
+set sink_unit   [nmos 5 2 3]
+set sense_unit  [nmos 5 2 1]
+set tail_unit   [nmos 4 8 1]
+set load_unit   [pmos 8 8 1]
+set mirror_unit [pmos 4 4 1]
+# every 200 k resistor is four bars of a quarter length in series
+set bank [device sky130_fd_pr__res_high_po_0p69 \
+    [dict create w 0.69 l 105.875 nx 44 m 1 guard 1 full_metal 1]]
+select top cell
+edit
+
+# metal2 bands, noted as vias land on them and drawn at the end
+proc band {y offset} {
+    return [list [format %.3f [expr {$y + $offset - 0.25}]] [format %.3f [expr {$y + $offset + 0.25}]]]
+}
+
+proc touch {net band x} {
+    global bands
+    set key [list $net {*}$band]
+    if {[info exists bands($key)]} {
+        lassign $bands($key) x0 x1
+        set bands($key) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set bands($key) [list $x $x]
+    }
+}
+
+proc land {net band x} {
+    lassign $band y0 y1
+    via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+    touch $net $band $x
+}
+
+# tap ring strapped to a band where the band crosses it
+proc strap {net band x} {
+    lassign $band y0 y1
+    mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
+    land $net $band $x
+}
+
+# The kit's ring is 0.17 um of tap, whose thick-oxide layer comes out under the 0.6 um minimum
+# where no device is near, so the tap is widened to 0.3 um first.
+proc ptap_ring {x0 y0 x1 y1} {
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect mvpsd [expr {$a0 - 0.15}] [expr {$b0 - 0.15}] [expr {$a1 + 0.15}] [expr {$b1 + 0.15}]
+    }
+    area $x0 $y0 $x1 $y1
+    sky130::mvsubconn_guard_draw
+}
+
+proc nwell_ring {x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    sky130::mvnwell_draw
+}
+
+# One transistor of a row: every strip lands on its net's band, and the gate is either tied to an
+# outer strip (diodes, dummies) or taken by a riser on every finger up or down to its gate band.
+proc unit {cell kind x y w l nf strips gate} {
+    global row_band gate_band
+    place $cell $x $y
+    set pitch [expr {$l + 0.29}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        land $net $row_band($net) [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    if {$kind eq "n"} {
+        lassign {0.16 0.39} pad_in pad_out
+    } else {
+        lassign {0.205 0.435} pad_in pad_out
+    }
+    set top [expr {$y + $w / 2.0}]
+    lassign $gate how target
+    if {$how eq "tie"} {
+        set sx [expr {$x + ($target - $nf / 2.0) * $pitch}]
+        set bottom [expr {$y - $w / 2.0}]
+        if {$target == 0} {
+            rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.3}] [expr {$top + $pad_out}]
+        } else {
+            rect metal1 [expr {$sx - 0.3}] $bottom [expr {$sx + 0.115}] [expr {$top + $pad_out}]
+        }
+        return
+    }
+    lassign $gate_band($target) b0 b1
+    for {set j 0} {$j < $nf} {incr j} {
+        set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
+        if {$how eq "up"} {
+            rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
+        } else {
+            rect metal1 [expr {$xc - 0.2}] $b0 [expr {$xc + 0.2}] [expr {$y - $w / 2.0 - $pad_in}]
+        }
+        land $target $gate_band($target) $xc
+    }
+}
+
+# resistor bank, centred on the origin
+# bars left to right: two dummies, ten resistors of four bars, two dummies; each resistor's ends are
+# its outer bars' lower heads, and the order is mirrored about the centre line, so the sense
+# resistors of the two outputs, the loads and the divider halves (RV0 with RV1, RV2 with RV3) each
+# have the same centroid
+set bar_pitch 1.17
+set head {52.885 54.99}
+set guard_x 26.065
+set resistors {
+    RLC  avdd lc
+    RSP0 outp sp
+    RSP1 sp   scm
+    RV0  vref v1
+    RV2  vcm  v2
+    RV3  v2   vss
+    RV1  v1   vcm
+    RSN1 scm  sn
+    RSN0 sn   outn
+    RLR  lr   avdd
+}
+
+proc bar_x {i} {
+    global bar_pitch
+    return [expr {($i - 21.5) * $bar_pitch}]
+}
+
+proc heads {i j side} {
+    global head
+    lassign $head h0 h1
+    if {$side < 0} {
+        lassign [list [expr {-$h1}] [expr {-$h0}]] h0 h1
+    }
+    rect metal1 [expr {[bar_x $i] - 0.295}] $h0 [expr {[bar_x $j] + 0.295}] $h1
+}
+
+place $bank 0 0
+
+set bank_nets {scm outp outn vref v1 vcm lc lr avdd vss}
+foreach net $bank_nets i {0 1 2 3 4 5 6 7 8 9} {
+    set bank_band($net) [band -57.0 [expr {-1.0 * $i}]]
+}
+
+set ends {}
+foreach {name left right} $resistors r {0 1 2 3 4 5 6 7 8 9} {
+    set b [expr {2 + 4 * $r}]
+    heads $b [expr {$b + 1}] 1
+    heads [expr {$b + 2}] [expr {$b + 3}] 1
+    heads [expr {$b + 1}] [expr {$b + 2}] -1
+    lappend ends $b $left [expr {$b + 3}] $right
+}
+
+# sp, v2 and sn join neighbouring heads; the rest drop to the bands
+foreach {i net} $ends {
+    if {$net in {sp v2 sn}} {
+        continue
+    }
+    set x [bar_x $i]
+    rect metal1 [expr {$x - 0.295}] [lindex $bank_band($net) 0] [expr {$x + 0.295}] -53.0
+    land $net $bank_band($net) $x
+}
+foreach {i j} {9 10 21 22 33 34} {
+    heads $i $j -1
+}
+
+# guard ring strapped on its long sides, which take the dummies and drop to vss
+foreach x [list [expr {-$guard_x}] $guard_x] {
+    mcon [expr {$x - 0.085}] -55.0 [expr {$x + 0.085}] 55.0
+    rect metal1 [expr {$x - 0.15}] [lindex $bank_band(vss) 0] [expr {$x + 0.15}] -54.0
+    land vss $bank_band(vss) $x
+}
+foreach side {1 -1} {
+    lassign $head h0 h1
+    foreach {x0 x1} [list [expr {-$guard_x - 0.115}] [expr {[bar_x 1] + 0.295}] \
+                          [expr {[bar_x 42] - 0.295}] [expr {$guard_x + 0.115}]] {
+        rect metal1 $x0 [expr {$side * $h0}] $x1 [expr {$side * $h1}]
+    }
+}
+
+# sense caps on both sides, top plates to the outputs, bottom plates to scm
+set cap_x 46.5
+set cap_y -36.0
+box values 0 0 0 0
+getcell cmfb_cap child 0 0 parent [um $cap_x] [um $cap_y]
+box values 0 0 0 0
+getcell cmfb_cap h child 0 0 parent [um [expr {-$cap_x}]] [um $cap_y]
+
+foreach sign {-1 1} net {outp outn} {
+    lassign $bank_band($net) y0 y1
+    set x [expr {$sign * 35.0}]
+    rect metal4 [expr {$x - 0.8}] [expr {$cap_y - 19.3}] [expr {$x + 0.8}] [expr {$cap_y - 15.5}]
+    via3 [expr {$x - 0.6}] [expr {$cap_y - 19.2}] [expr {$x + 0.6}] [expr {$cap_y - 18.4}]
+    rect metal3 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] [expr {$cap_y - 18.4}]
+    via2 [expr {$x - 0.4}] [expr {$y0 + 0.05}] [expr {$x + 0.4}] [expr {$y1 - 0.05}]
+    touch $net $bank_band($net) $x
+
+    lassign $bank_band(scm) y0 y1
+    set x [expr {$sign * 40.0}]
+    rect metal3 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] [expr {$cap_y - 16.0}]
+    via2 [expr {$x - 0.4}] [expr {$y0 + 0.05}] [expr {$x + 0.4}] [expr {$y1 - 0.05}]
+    touch scm $bank_band(scm) $x
+}
+
+# PMOS row: the two loads between dummies, then the level-shift mirror
+set y_p -73.9
+array unset row_band
+array unset gate_band
+foreach {net offset} {cmc 3.5 lc 2.5 ls 1.0 avdd 0.0 cmo -1.0 lr -2.5 dref -3.5} {
+    set row_band($net) [band $y_p $offset]
+}
+set gate_band(ls) [band $y_p 4.9]
+
+foreach {x strips gate} {
+    -32.0 {avdd avdd} {tie 0}
+    -22.4 {cmc lc}    {tie 0}
+    -12.8 {lr dref}   {tie 1}
+     -3.2 {avdd avdd} {tie 0}
+} {
+    unit $load_unit p $x $y_p 8 8 1 $strips $gate
+}
+foreach {x strips gate} {
+     4.6 {avdd avdd} {tie 0}
+    10.2 {avdd cmo}  {up ls}
+    15.8 {avdd ls}   {tie 1}
+    21.4 {avdd cmo}  {up ls}
+    27.0 {avdd cmo}  {up ls}
+    32.6 {avdd avdd} {tie 0}
+} {
+    unit $mirror_unit p $x $y_p 4 4 1 $strips $gate
+}
+nwell_ring -37.5 [expr {$y_p - 5.4}] 36.1 [expr {$y_p + 5.9}]
+strap avdd $row_band(avdd) -37.5
+strap avdd $row_band(avdd) 36.1
+
+# error pair M1 M2 M2 M1 between dummies on the centre line, overload pair beside it
+set y_n1 [expr {$y_p - 15.2}]
+array unset row_band
+array unset gate_band
+foreach {net offset} {vss -4.0 s -3.0 s2 -1.0 avdd 0.0 ls 1.0 cmc 3.0 dref 4.0} {
+    set row_band($net) [band $y_n1 $offset]
+}
+set gate_band(scm) [band $y_n1 6.3]
+set gate_band(vcm) [band $y_n1 -6.3]
+
+foreach {x strips gate} {
+    -10.0 {vss vss}  {tie 0}
+     -6.0 {cmc s}    {up scm}
+     -2.0 {s dref}   {down vcm}
+      2.0 {dref s}   {down vcm}
+      6.0 {s cmc}    {up scm}
+     10.0 {vss vss}  {tie 0}
+} {
+    unit $pair_unit n $x $y_n1 10 2 1 $strips $gate
+}
+unit $sink_unit n 16.0 $y_n1 5 2 3 {s2 avdd s2 avdd} {down vcm}
+unit $sense_unit n 21.5 $y_n1 5 2 1 {s2 ls} {up scm}
+ptap_ring -12.5 [expr {$y_n1 - 7.4}] 24.0 [expr {$y_n1 + 7.4}]
+strap vss $row_band(vss) -12.5
+strap vss $row_band(vss) 24.0
+
+# tails and the bias diode, mirrored about the centre line; the ring shares its top side with the
+# pair's ring
+set y_n2 [expr {$y_n1 - 11.6}]
+array unset row_band
+array unset gate_band
+foreach {net offset} {vss -1.5 s -0.5 s2 0.5 bias 1.5} {
+    set row_band($net) [band $y_n2 $offset]
+}
+set gate_band(bias) [band $y_n2 3.1]
+
+foreach strips {
+    {vss vss} {s2 vss} {s2 vss} {s vss} {bias vss} {vss s} {vss s2} {vss s2} {vss vss}
+} k {0 1 2 3 4 5 6 7 8} {
+    set gate [expr {"s2" in $strips || "s" in $strips || "bias" in $strips ? {up bias} : {tie 0}}]
+    unit $tail_unit n [expr {($k - 4) * 9.6}] $y_n2 4 8 1 $strips $gate
+}
+ptap_ring -43.7 [expr {$y_n2 - 3.2}] 43.7 [expr {$y_n2 + 4.2}]
+strap vss $row_band(vss) -43.7
+strap vss $row_band(vss) 43.7
+
+# ports on the right edge without a riser
+set edge_x 73.0
+touch vref $bank_band(vref) $edge_x
+touch cmo [band $y_p -1.0] $edge_x
+
+# channel: one metal3 riser a net, right of the rows and under the cap
+set channel_nets {vss avdd scm vcm lc lr cmc dref ls s s2 bias}
+foreach net $channel_nets i {0 1 2 3 4 5 6 7 8 9 10 11} {
+    set column($net) [expr {47.0 + 2.2 * $i}]
+}
+
+foreach key [array names bands] {
+    lassign $key net y0 y1
+    lassign $bands($key) x0 x1
+    if {[info exists column($net)]} {
+        set xc $column($net)
+        set x0 [expr {min($x0, $xc)}]
+        set x1 [expr {max($x1, $xc)}]
+        via2 [expr {$xc - 0.4}] [expr {$y0 + 0.05}] [expr {$xc + 0.4}] [expr {$y1 - 0.05}]
+        lappend column_span($net) $y0 $y1
+    }
+    rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
+}
+foreach net $channel_nets {
+    set ys [lsort -real $column_span($net)]
+    set xc $column($net)
+    rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
+    set column_bottom($net) [lindex $ys 0]
+}
+
+# ports, in the schematic's order
+foreach net {avdd vss} {
+    set xc $column($net)
+    pin $net metal3 [expr {$xc - 0.6}] $column_bottom($net) [expr {$xc + 0.6}] [expr {$column_bottom($net) + 1.0}]
+}
+foreach sign {-1 1} net {outp outn} {
+    lassign $bank_band($net) y0 y1
+    set x [expr {$sign * 35.0}]
+    pin $net metal2 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
+}
+lassign $bank_band(vref) y0 y1
+pin vref metal2 [expr {$edge_x - 0.4}] $y0 [expr {$edge_x + 0.4}] $y1
+foreach net {cmc bias} {
+    set xc $column($net)
+    pin $net metal3 [expr {$xc - 0.6}] $column_bottom($net) [expr {$xc + 0.6}] [expr {$column_bottom($net) + 1.0}]
+}
+lassign [band $y_p -1.0] y0 y1
+pin cmo metal2 [expr {$edge_x - 0.4}] $y0 [expr {$edge_x + 0.4}] $y1
+
+save cmfb
+foreach cell [list $pair_unit $sink_unit $sense_unit $tail_unit $load_unit $mirror_unit $bank cmfb_cap] {
+    load $cell
+    save $cell
+}
+load cmfb
+gds write cmfb
+
+} message]} {
+    puts stderr "cmfb.tcl: $message"
+    exit 1
+}
+quit -noprompt
