@@ -1,5 +1,4 @@
-# cmfb layout: sense network and vref/2 divider in one bank about the centre line, a sense cap on each
-# side, then rows of PMOS loads, error pairs and tails, wired to a channel of risers on the right
+# cmfb layout: resistor bank and sense caps on top, transistor rows below, risers on the right
 
 if {[catch {
 
@@ -24,12 +23,12 @@ proc pmos {w l nf} {
         [dict create w $w l $l nf $nf guard 0 topc 1 botc 1 full_metal 1]]
 }
 
-set pair_unit   [nmos 10 2 1]
-set sink_unit   [nmos 5 2 3]
-set sense_unit  [nmos 5 2 1]
-set tail_unit   [nmos 4 8 1]
-set load_unit   [pmos 8 8 1]
-set mirror_unit [pmos 4 4 1]
+set pair_unit   [nmos 10 2 1] ;# M1, M2, two units a side
+set sink_unit   [nmos 5 2 3]  ;# M4, 15/2 as three fingers
+set sense_unit  [nmos 5 2 1]  ;# M3
+set tail_unit   [nmos 4 8 1]  ;# MT, MT2, MB
+set load_unit   [pmos 8 8 1]  ;# MLC, MLR, one finger like the folded stage's MCTP
+set mirror_unit [pmos 4 4 1]  ;# MLS, MLO
 # every 200 k resistor is four bars of a quarter length in series
 set bank [device sky130_fd_pr__res_high_po_0p69 \
     [dict create w 0.69 l 105.875 nx 44 m 1 guard 1 full_metal 1]]
@@ -80,8 +79,8 @@ proc nwell_ring {x0 y0 x1 y1} {
     sky130::mvnwell_draw
 }
 
-# One transistor of a row: every strip lands on its net's band, and the gate is either tied to an
-# outer strip (diodes, dummies) or taken by a riser on every finger up or down to its gate band.
+# Each strip of a transistor lands on its net's band. The gate is tied to an outer strip (diodes,
+# dummies) or taken up or down to its gate band by a riser on every finger.
 proc unit {cell kind x y w l nf strips gate} {
     global row_band gate_band
     place $cell $x $y
@@ -120,10 +119,9 @@ proc unit {cell kind x y w l nf strips gate} {
 }
 
 # resistor bank, centred on the origin
-# bars left to right: two dummies, ten resistors of four bars, two dummies; each resistor's ends are
-# its outer bars' lower heads, and the order is mirrored about the centre line, so the sense
-# resistors of the two outputs, the loads and the divider halves (RV0 with RV1, RV2 with RV3) each
-# have the same centroid
+# Left to right there are two dummy bars, ten resistors of four bars each and two dummy bars. A
+# resistor ends on the lower heads of its outer bars. The order is mirrored about the centre line,
+# and the divider's upper half (RV0, RV1) and lower half (RV2, RV3) both have their centroid on it.
 set bar_pitch 1.17
 set head {52.885 54.99}
 set guard_x 26.065
@@ -170,7 +168,7 @@ foreach {name left right} $resistors r {0 1 2 3 4 5 6 7 8 9} {
     lappend ends $b $left [expr {$b + 3}] $right
 }
 
-# sp, v2 and sn join neighbouring heads; the rest drop to the bands
+# sp, v2 and sn join neighbouring heads, the other ends drop to the bands
 foreach {i net} $ends {
     if {$net in {sp v2 sn}} {
         continue
@@ -183,7 +181,7 @@ foreach {i j} {9 10 21 22 33 34} {
     heads $i $j -1
 }
 
-# guard ring strapped on its long sides, which take the dummies and drop to vss
+# guard ring strapped to vss on its long sides, dummies tied to it
 foreach x [list [expr {-$guard_x}] $guard_x] {
     mcon [expr {$x - 0.085}] -55.0 [expr {$x + 0.085}] 55.0
     rect metal1 [expr {$x - 0.15}] [lindex $bank_band(vss) 0] [expr {$x + 0.15}] -54.0
@@ -197,7 +195,7 @@ foreach side {1 -1} {
     }
 }
 
-# sense caps on both sides, top plates to the outputs, bottom plates to scm
+# sense caps, top plates to the outputs and bottom plates to scm
 set cap_x 46.5
 set cap_y -36.0
 box values 0 0 0 0
@@ -221,7 +219,7 @@ foreach sign {-1 1} net {outp outn} {
     touch scm $bank_band(scm) $x
 }
 
-# PMOS row: the two loads between dummies, then the level-shift mirror
+# PMOS row, loads between dummies and the level-shift mirror
 set y_p -73.9
 array unset row_band
 array unset gate_band
@@ -278,8 +276,7 @@ ptap_ring -12.5 [expr {$y_n1 - 7.4}] 24.0 [expr {$y_n1 + 7.4}]
 strap vss $row_band(vss) -12.5
 strap vss $row_band(vss) 24.0
 
-# tails and the bias diode, mirrored about the centre line; the ring shares its top side with the
-# pair's ring
+# tails with the bias diode in the middle, ring shared with the pair's
 set y_n2 [expr {$y_n1 - 11.6}]
 array unset row_band
 array unset gate_band
@@ -303,7 +300,7 @@ set edge_x 73.0
 touch vref $bank_band(vref) $edge_x
 touch cmo [band $y_p -1.0] $edge_x
 
-# channel: one metal3 riser a net, right of the rows and under the cap
+# channel of metal3 risers, one a net
 set channel_nets {vss avdd scm vcm lc lr cmc dref ls s s2 bias}
 foreach net $channel_nets i {0 1 2 3 4 5 6 7 8 9 10 11} {
     set column($net) [expr {47.0 + 2.2 * $i}]
