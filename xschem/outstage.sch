@@ -90,14 +90,14 @@ N 360 140 540 140 {lab=bias}
 N 540 140 840 140 {lab=bias}
 T {driver p} 0 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -240 0 1 {name=MLP
-W=100
+W=140
 L=2
 nf=1
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=40.6
+pd=280.58
+as=40.6
+ps=280.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -108,21 +108,23 @@ T {limits the driver to 2.5x its
 quiescent current, so the outputs
 clip evenly about vcm} -60 -270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -140 0 1 {name=MDP
-W=40
+W=56
 L=2
 nf=1
 mult=1
-ad=11.6
-pd=80.58
-as=11.6
-ps=80.58
+ad=16.24
+pd=112.58
+as=16.24
+ps=112.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -140 0 0 {name=l7 sig_type=std_logic lab=avdd}
-T {PMOS driver} -60 -160 0 0 0.15 0.15 {}
+T {PMOS driver, 42 uA at tt,
+29 uA at ss against the
+load's 20 uA peak} -60 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -100 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p69.sym} 280 -30 2 0 {name=RZP
@@ -134,7 +136,7 @@ mult=1
 C {lab_pin.sym} 300 -30 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {CCP, RZP: Miller capacitor
 and its zero resistor} -60 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 80 0 1 {name=MSPC[6:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 80 0 1 {name=MSPC[9:0]
 W=5
 L=2
 nf=1
@@ -151,8 +153,8 @@ spiceprefix=X
 C {lab_pin.sym} 200 80 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 110 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {common-mode part of the sink,
-21 uA at balance, 84 uA in overload} -60 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 80 0 1 {name=MSPF[2:0]
+30 uA at balance, 120 uA in overload} -60 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 80 0 1 {name=MSPF[3:0]
 W=5
 L=2
 nf=1
@@ -169,7 +171,7 @@ spiceprefix=X
 C {lab_pin.sym} 320 80 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 110 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {fixed part
-of the sink, 9 uA} 380 80 0 0 0.15 0.15 {}
+of the sink, 12 uA} 380 80 0 0 0.15 0.15 {}
 C {capa.sym} 140 30 0 0 {name=Cw_outp
 m=1
 value=20f
@@ -219,14 +221,14 @@ N 620 210 680 210 {lab=sg}
 N 620 290 620 330 {lab=vss}
 T {driver n} 1040 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -240 0 0 {name=MLN
-W=100
+W=140
 L=2
 nf=1
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=40.6
+pd=280.58
+as=40.6
+ps=280.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -235,14 +237,14 @@ spiceprefix=X
 C {lab_pin.sym} 1000 -240 0 1 {name=l15 sig_type=std_logic lab=avdd}
 T {as MLP} 1160 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -140 0 0 {name=MDN
-W=40
+W=56
 L=2
 nf=1
 mult=1
-ad=11.6
-pd=80.58
-as=11.6
-ps=80.58
+ad=16.24
+pd=112.58
+as=16.24
+ps=112.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -260,7 +262,7 @@ mult=1
 }
 C {lab_pin.sym} 900 -30 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {as CCP, RZP} 1160 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 80 0 0 {name=MSNC[6:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 80 0 0 {name=MSNC[9:0]
 W=5
 L=2
 nf=1
@@ -277,7 +279,7 @@ spiceprefix=X
 C {lab_pin.sym} 1000 80 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 110 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {as MSPC} 1160 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 80 0 0 {name=MSNF[2:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 80 0 0 {name=MSNF[3:0]
 W=5
 L=2
 nf=1
