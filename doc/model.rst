@@ -62,7 +62,8 @@ parameter              testbench                                        figure
                        nominal zero
 output impedance       .ac of the same testbench with a test current    ``zout_ohm``
                        between the outputs, fitted per side as R0 in
-                       series with L parallel to Rol
+                       series with L parallel to Rol by least squares
+                       on the relative error, 10 Hz to 10 MHz
 ``T``, ``H``           the comparator clocked at 10 kHz, its inputs     ``cmp_offset_uv``,
                        driven through the fitted impedance into the     ``cmp_hysteresis_uv``,
                        bench load, by a stepped search and then a       ``cmp_kickback_uv``
@@ -108,8 +109,9 @@ Numerical care
   then solved again, each from a supply ramp of its own, which takes about three times longer. A
   run fails, and the model exits non-zero, when ngspice
   fails or reports an aborted analysis, when a figure is missing, garbled or not a number, when
-  the gains at the two codes differ by more than 0.2 %, or when the comparator's decisions do not
-  cross the threshold once each way.
+  the gains at the two codes differ by more than 0.2 %, when the output impedance's fit misses
+  the reading by more than 10 % rms or leaves R0, L or Rol out of range, or when the comparator's
+  decisions do not cross the threshold once each way.
 
 Running it
 ----------
@@ -127,8 +129,9 @@ and comparator leave at most half an LSB, a comparator offset of +2 mV at the ou
 threshold by +20 uV (and -2 mV by -20 uV), a leg 3 LSB too heavy leaves a gap of 4 LSB and a
 residual of 3.5 LSB at code 576 alone, while a leg 3 LSB too light only overlaps and keeps half an
 LSB, the search follows ``rtl/search.sv`` on codes worked by hand, the readings of the amplifier
-and comparator testbenches return known gains, offsets and thresholds, and a testbench whose output
-is missing, garbled or aborted makes the model exit non-zero.
+and comparator testbenches return known gains, offsets and thresholds, the impedance fit recovers a
+known network to 0.01 % (2 % with 1 % noise on the reading) and refuses zeros, NaN and short
+readings, and a testbench whose output is missing, garbled or aborted makes the model exit non-zero.
 
 Agreement with the transistors
 ------------------------------

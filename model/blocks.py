@@ -6,6 +6,7 @@ import re
 import subprocess
 
 import numpy as np
+from scipy import optimize
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VREF = 2.5
@@ -345,26 +346,60 @@ def cfia_bench(setup, noise=True, ramp=False):
     return readings, zout[:, [0, 1, 3]], found.get("out_noise")
 
 
+LOAD_RESISTANCE = 100e3
+LOAD_CAPACITANCE = 10e-12
+FIT_POINTS = 10
+FIT_MISFIT = 0.1
+
+
+def output_network(r0, inductance, plateau, omega):
+    """R0 in series with L parallel to Rol."""
+    return r0 + 1 / (1 / (1j * omega * inductance) + 1 / plateau)
+
+
 def fit_output_impedance(zout):
     """Series R0 then L parallel with Rol, per side, from the differential impedance with the load.
 
-    The bench load (100k across, 20 pF a side) is taken off first, since the comparator bench puts
-    it back. Below the loop's crossover the closed-loop impedance rises like an inductor, and above
-    it flattens at the open-loop value.
+    Below the loop's crossover the closed-loop impedance rises like an inductor, and above it
+    flattens at the open-loop value. The network is fitted with the bench load (100k across, 20 pF
+    a side) in parallel, as measured, and the load is left out of the result since the comparator
+    bench puts it back. Residuals are relative, so every frequency counts alike.
     """
+    zout = np.asarray(zout, dtype=float)
+    if zout.ndim != 2 or zout.shape[1] != 3 or zout.shape[0] < FIT_POINTS:
+        raise BenchError(f"cfia: output impedance has {zout.shape} values, too few to fit")
+    if not np.all(np.isfinite(zout)):
+        raise BenchError("cfia: output impedance is not a number")
     frequency, real, imaginary = zout.T
-    omega = 2 * np.pi * frequency
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BenchError("cfia: output impedance frequencies are not rising")
     measured = real + 1j * imaginary
-    if np.any(measured == 0):
+    if np.any(np.abs(measured) == 0):
         raise BenchError("cfia: output impedance reads zero")
-    own = 1 / (1 / measured - (1 / 100e3 + 1j * omega * 10e-12))
-    r0 = own.real[0]
-    band = (frequency >= 100) & (frequency <= 1000)
-    inductance = float(np.median(own.imag[band] / omega[band]))
-    plateau = float(np.max(own.real)) - r0
-    if not (0 < r0 < 1e3 and 0 < inductance < 10 and 0 < plateau < 1e6):
+    omega = 2 * np.pi * frequency
+    load = 1 / (1 / LOAD_RESISTANCE + 1j * omega * LOAD_CAPACITANCE)
+
+    # start from the low end and the plateau, then fit in logarithms to keep every element positive
+    with np.errstate(divide="ignore", invalid="ignore"):
+        own = 1 / (1 / measured - 1 / load)
+    start = np.array([own.real[0], own.imag[0] / omega[0], np.max(own.real) - own.real[0]])
+    start = np.where(np.isfinite(start) & (start > 0), start, [1.0, 1e-3, 1e3])
+
+    def residual(logarithms):
+        network = output_network(*np.exp(logarithms), omega)
+        error = 1 / (1 / network + 1 / load) / measured - 1
+        return np.concatenate([error.real, error.imag])
+
+    try:
+        fit = optimize.least_squares(residual, np.log(start), method="lm")
+    except (ValueError, FloatingPointError) as error:
+        raise BenchError(f"cfia: output impedance fit failed ({error})")
+    r0, inductance, plateau = np.exp(fit.x)
+    misfit = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not (fit.success and 0 < r0 < 1e3 and 0 < inductance < 10 and 0 < plateau < 1e6
+            and misfit < FIT_MISFIT):
         raise BenchError(f"cfia: output impedance does not fit (R0 {r0:.3g}, L {inductance:.3g}, "
-                         f"Rol {plateau:.3g})")
+                         f"Rol {plateau:.3g}, rms error {misfit:.2%})")
     return r0 / 2, inductance / 2, plateau / 2
 
 

@@ -194,25 +194,73 @@ class Assembly(unittest.TestCase):
         self.assertAlmostEqual(model.noise, 5e-6, delta=1e-15)
 
 
+def measured_impedance(r0, inductance, plateau, frequency=np.logspace(1, 7, 61)):
+    """The differential impedance that the amplifier bench reads for a known network and its load."""
+    omega = 2 * np.pi * frequency
+    own = blocks.output_network(r0, inductance, plateau, omega)
+    load = 1 / (1 / 100e3 + 1j * omega * 10e-12)
+    total = 1 / (1 / own + 1 / load)
+    return np.column_stack([frequency, total.real, total.imag])
+
+
 class Impedance(unittest.TestCase):
 
+    network = (30.0, 0.05, 16e3)
+
+    def assert_network(self, fitted, truth, tolerance):
+        for name, value, expected in zip(("R0", "L", "Rol"), fitted, truth):
+            self.assertLess(abs(value / expected - 1), tolerance, f"{name} {value:.6g} for {expected:.6g}")
+
     def test_fit_recovers_the_network(self):
-        frequency = np.logspace(1, 7, 61)
-        omega = 2 * np.pi * frequency
-        r0, inductance, plateau = 30.0, 0.05, 16e3
-        own = r0 + 1 / (1 / (1j * omega * inductance) + 1 / plateau)
-        load = 1 / (1 / 100e3 + 1j * omega * 10e-12)
-        total = 1 / (1 / own + 1 / load)
-        fitted = blocks.fit_output_impedance(np.column_stack([frequency, total.real, total.imag]))
-        self.assertAlmostEqual(fitted[0], r0 / 2, delta=0.01)
-        self.assertAlmostEqual(fitted[1], inductance / 2, delta=0.002)
-        self.assertAlmostEqual(fitted[2], plateau / 2, delta=0.05 * plateau / 2)
+        fitted = blocks.fit_output_impedance(measured_impedance(*self.network))
+        self.assert_network(fitted, [value / 2 for value in self.network], 1e-4)
+
+    def test_fit_recovers_a_noisy_network(self):
+        zout = measured_impedance(*self.network)
+        rng = np.random.default_rng(5)
+        zout[:, 1:] *= 1 + 0.01 * rng.standard_normal((len(zout), 2))
+        fitted = blocks.fit_output_impedance(zout)
+        self.assert_network(fitted, [value / 2 for value in self.network], 0.02)
+
+    def test_check_catches_a_wrong_answer(self):
+        # the tolerance above must fail on a factor 2 in any element, or on two elements swapped
+        truth = [value / 2 for value in self.network]
+        wrong = [[truth[0] * 2, truth[1], truth[2]], [truth[0], truth[1] / 2, truth[2]],
+                 [truth[0], truth[1], truth[2] * 2], [truth[2], truth[1], truth[0]]]
+        for answer in wrong:
+            with self.subTest(answer=answer), self.assertRaises(AssertionError):
+                self.assert_network(answer, truth, 0.02)
+
+    def test_fit_starts_from_a_poor_guess(self):
+        # a plateau far above the load hides it at high frequencies, but the fit still finds it
+        for network in ((5.0, 0.5, 2e3), (200.0, 0.002, 200e3)):
+            with self.subTest(network=network):
+                fitted = blocks.fit_output_impedance(measured_impedance(*network))
+                self.assert_network(fitted, [value / 2 for value in network], 1e-3)
 
     def test_capacitive_reading_is_refused(self):
         frequency = np.logspace(1, 7, 61)
         total = 1 / (1j * 2 * np.pi * frequency * 1e-9)
         with self.assertRaises(BenchError):
             blocks.fit_output_impedance(np.column_stack([frequency, total.real, total.imag]))
+
+    def test_garbled_readings_are_refused(self):
+        good = measured_impedance(*self.network)
+        zeros = good.copy()
+        zeros[:, 1:] = 0
+        one_zero = good.copy()
+        one_zero[7, 1:] = 0
+        nan = good.copy()
+        nan[20, 2] = np.nan
+        infinite = good.copy()
+        infinite[3, 1] = np.inf
+        falling = good[::-1].copy()
+        cases = {"zeros": zeros, "one zero": one_zero, "nan": nan, "infinite": infinite,
+                 "falling frequency": falling, "three points": good[:3], "empty": good[:0],
+                 "two columns": good[:, :2]}
+        for name, zout in cases.items():
+            with self.subTest(case=name), self.assertRaises(BenchError):
+                blocks.fit_output_impedance(zout)
 
 
 def comparator_wave(rising, falling, kick=50e-6, search_end=0.0, dvdd=1.8):
