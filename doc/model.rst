@@ -31,6 +31,13 @@ residual is
 
     r(x) = x + Vos - L(c_final) - h.
 
+The figure ``p_exceed`` is the probability that one calibration leaves more than 150 uV. At a
+decision whose noiseless left side exceeds its right side by ``d``, the comparator says 1 with
+probability ``Phi(d / sigma)``, where ``sigma`` is the rms noise at the decision. The model follows
+both outcomes of every decision down to the 1024 final codes, multiplies the probabilities along
+each path and sums those of the codes whose residual exceeds 150 uV. A user's bridge has one fixed
+offset, so the figure is the largest of these sums over the sweep.
+
 The DAC's levels come from superposition. With ``D0`` the level of code 0 and ``d_k`` the step of
 control ``k`` switched on alone,
 
@@ -131,7 +138,9 @@ residual of 3.5 LSB at code 576 alone, while a leg 3 LSB too light only overlaps
 LSB, the search follows ``rtl/search.sv`` on codes worked by hand, the readings of the amplifier
 and comparator testbenches return known gains, offsets and thresholds, the impedance fit recovers a
 known network to 0.01 % (2 % with 1 % noise on the reading) and refuses zeros, NaN and short
-readings, and a testbench whose output is missing, garbled or aborted makes the model exit non-zero.
+readings, ``p_exceed`` gives the noiseless outcome with the noise off, ``Phi(-d / sigma)`` for a
+single decision near its threshold and agrees with a seeded Monte Carlo of the search within four
+standard errors, and a testbench whose output is missing, garbled or aborted makes the model exit non-zero.
 
 Agreement with the transistors
 ------------------------------
@@ -181,7 +190,11 @@ cpu_s                      54 to 249         55 to 283         54 to 83
 =========================  ================  ================  ================
 
 The worst residual is half an LSB plus about four standard deviations of the noise, as expected
-from 8001 offsets. Without mismatch the amplifier and the comparator are symmetric, so their
+from 8001 offsets. ``p_exceed`` came after that run. The model bench run alone at each corner
+(``signoff sim``) gave 3.6e-36 at tt, 2.1e-52 at ss and 5.1e-27 at ff, and 1.9e-35 to 4.0e-27 over
+the 16 samples at tt, with every other figure as in the tables. To exceed 150 uV the search must
+take a wrong decision 125 uV or more from its threshold, which is 11 to 15 standard deviations of
+the noise. Without mismatch the amplifier and the comparator are symmetric, so their
 offsets read well under a microvolt. The comparator's hysteresis is below the resolution of its
 ramp at every corner. Two of the 48 sample runs (tt sample 14 and ss sample 11) needed the
 amplifier's points solved again from ramps, which took them to 4 to 5 CPU minutes. The others took

@@ -2,9 +2,11 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.stats import norm
 
 CODES = 1024
 MSB_TRIAL = 512
+RESIDUAL_LIMIT = 150e-6
 THERMOMETER_LEGS = 15
 BINARY_BITS = 6
 
@@ -79,6 +81,39 @@ class Model:
 
         residual = total - (self.levels[code] + self.half)
         return code, residual
+
+    def p_exceed(self, bridge, limit=RESIDUAL_LIMIT, chunk=256):
+        """Probability that one search leaves a residual above limit, for each bridge offset.
+
+        Every branch of the search's tree is followed with its probability, so the 1024 final codes
+        each carry theirs, and those whose residual exceeds the limit are summed.
+        """
+        bridge = np.atleast_1d(np.asarray(bridge, dtype=float))
+        return np.concatenate([self._p_exceed(bridge[start:start + chunk], limit)
+                               for start in range(0, len(bridge), chunk)])
+
+    def _p_exceed(self, bridge, limit):
+        total = bridge[:, None] + self.offset
+        code = np.full(total.shape, MSB_TRIAL)
+        probability = np.ones(total.shape)
+        previous = total - self.levels[code] > self.threshold
+        trial = MSB_TRIAL
+
+        while trial:
+            distance = total - self.levels[code] - (self.threshold + self.hysteresis * (0.5 - previous))
+            if self.noise > 0:
+                keep = norm.cdf(distance / self.noise)
+                drop = norm.cdf(-distance / self.noise)
+            else:
+                keep = (distance > 0).astype(float)
+                drop = 1 - keep
+            code = np.hstack([code, code & ~trial]) | (trial >> 1)
+            probability = np.hstack([probability * keep, probability * drop])
+            previous = np.hstack([np.ones_like(previous), np.zeros_like(previous)])
+            trial >>= 1
+
+        residual = total - (self.levels[code] + self.half)
+        return np.sum(probability * (np.abs(residual) > limit), axis=1)
 
 
 def sweep(span, spacing):

@@ -149,6 +149,9 @@ def main():
     _, noiseless = quiet.search(bridge)
     worst = int(np.argmax(np.abs(residual)))
 
+    # chance that one calibration leaves more than 150 uV, at the worst fixed bridge offset
+    exceed = float(np.max(model.p_exceed(bridge)))
+
     corner = os.environ.get("SIGNOFF_CORNER", "nominal")
     name = f"residual_{corner}" + (f"_sample{seed}" if seed else "") + ".csv"
     for folder in (blocks.ROOT / "build" / "model", setup.folder):
@@ -159,6 +162,7 @@ def main():
     print(f"residual_noiseless_uv = {np.max(np.abs(noiseless)) * 1e6:.6g}")
     print(f"worst_offset_mv = {bridge[worst] * 1e3:.6g}")
     print(f"residual_uv = {abs(residual[worst]) * 1e6:.6g}")
+    print(f"p_exceed = {exceed:.4g}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.4g}")
     return 0

@@ -8,6 +8,7 @@ import tempfile
 import unittest
 
 import numpy as np
+from scipy.stats import norm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -106,6 +107,54 @@ class Search(unittest.TestCase):
         self.assertFalse(np.array_equal(first, other))
         spread = first - ideal_model().search(bridge)[1]
         self.assertGreater(np.max(np.abs(spread)), 0.9 * LSB)
+
+
+class Exceed(unittest.TestCase):
+    """Probability that one search leaves more than the limit, against known answers."""
+
+    def test_noiseless_gives_the_noiseless_outcome(self):
+        steps = ideal_steps(LSB)
+        steps[8] += 3 * LSB
+        levels, half = code_weights(steps)
+        bridge = sweep(20e-3, 1e-6)
+        for hysteresis in (0.0, 3e-6):
+            model = Model(levels=levels - 511.5 * LSB, half=half, threshold=2e-6, hysteresis=hysteresis)
+            _, residual = model.search(bridge)
+            outcome = (np.abs(residual) > 150e-6).astype(float)
+            self.assertGreater(np.sum(outcome), 10)
+            self.assertTrue(np.array_equal(model.p_exceed(bridge), outcome))
+        self.assertEqual(np.max(ideal_model().p_exceed(bridge)), 0.0)
+
+    def test_one_decision_near_its_threshold(self):
+        # 300.2 decides 0.2 above code 300 and at least 0.8 from every other threshold; a wrong
+        # decision there ends at 299, 0.7 off, so only it exceeds a limit of 0.5
+        for sigma in (0.05, 0.1):
+            model = Model(levels=np.arange(1024.0), half=0.5, noise=sigma)
+            found = model.p_exceed(np.array([300.2]), limit=0.5)[0]
+            self.assertAlmostEqual(found / norm.cdf(-0.2 / sigma), 1, delta=1e-6)
+
+    def test_hysteresis_moves_the_threshold(self):
+        # the decision on 300 follows a 1 (296 kept), so its threshold drops by half the hysteresis
+        model = Model(levels=np.arange(1024.0), half=0.5, noise=0.05, hysteresis=0.1)
+        found = model.p_exceed(np.array([300.2]), limit=0.5)[0]
+        self.assertAlmostEqual(found / norm.cdf(-0.25 / 0.05), 1, delta=1e-6)
+
+    def test_agrees_with_a_seeded_monte_carlo(self):
+        model = ideal_model(noise=20e-6, threshold=3e-6, hysteresis=8e-6)
+        offsets = np.array([-3.2e-3, 0.0, 1.01e-3, 6.26e-3, 12.5e-3])
+        limit, draws = 40e-6, 100000
+        expected = model.p_exceed(offsets, limit=limit)
+        self.assertTrue(np.all(expected > 0.005))
+        _, residual = model.search(np.repeat(offsets, draws), np.random.default_rng(7))
+        sampled = np.mean(np.abs(residual.reshape(len(offsets), draws)) > limit, axis=1)
+        error = np.sqrt(expected * (1 - expected) / draws)
+        self.assertTrue(np.all(np.abs(sampled - expected) < 4 * error), (sampled, expected))
+
+    def test_chunks_do_not_change_the_answer(self):
+        model = ideal_model(noise=15e-6)
+        bridge = sweep(1e-3, 3e-6)
+        self.assertTrue(np.allclose(model.p_exceed(bridge, chunk=7), model.p_exceed(bridge, chunk=1000),
+                                    rtol=1e-12, atol=0))
 
 
 class Linearity(unittest.TestCase):
