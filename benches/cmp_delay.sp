@@ -25,6 +25,10 @@ Xcmp avdd dvdd 0 dp dn clk_a en_a i_cmp cmp comparator
 * search input and its route
 Ccmp cmp 0 20f
 
+* At the default reltol of 1e-3 the latch resolves 0.1 mV either way (wrong at ss), so the bench
+* runs at 1e-5 like the model's comparator testbench.
+.options reltol=1e-5
+
 .control
 save clk cmp clk_a dvdd
 tran 20n 660u 0 20n

@@ -347,10 +347,20 @@ every decision right. At ss its decisions at 10 mV and 1 mV take 4.9 to 6.3 ns, 
 +0.1 mV at the comparator's inputs, which follows a decision at -1 mV, comes out low, so the bench
 prints no figure. Before the redraw, the same decisions were all right at ss (6.1 ns). 0.1 mV at the
 comparator is 1 uV at the bridge, far under the model's resolution and under the 10 uV by which the
-agree_code row places its offsets inside a bin's edges, which holds at ss. The cause, a memory of
-the previous decision at ss or a change in the clock edge from the new level shifter, was not found,
-and this is not fixed. Run: ``signoff sim signoff/sirtrim.toml cmp_delay --corner ss`` and
-``--corner tt``.
+agree_code row places its offsets inside a bin's edges, which holds at ss.
+
+The cause was the bench's accuracy, not a memory of the previous decision or the level shifter's
+clock edge. At ss the +0.1 mV decision also came out wrong after a +1 mV decision, and so did the
+-0.1 mV decision after it, while after three decisions at -1 mV both were right. Before each wrong
+decision pa and pb stood 3.4 mV apart with the right sign, and the latch still regenerated the
+other way. The bench ran at ngspice's default reltol of 1e-3, which is too coarse for that
+regeneration. At 1e-3 the same runs also decided wrong at 20 uV at tt, so the redrawn level shifter
+had only changed the time steps. At 1e-4 and at 1e-5 every decision was right at tt, ss and ff,
+down to 5 uV on each input right after a decision at 1 V the other way (the amplifier's clipped
+output). Any hysteresis is thus under 20 uV between the inputs, well below the model's 75 uV ramp
+steps, so the model carries none. The bench now runs at a reltol of 1e-5, like the model's
+comparator testbench, and prints 5.2 ns at tt, 7.1 ns at ss and 4.3 ns at ff. Run: ``signoff sim
+signoff/sirtrim.toml cmp_delay --corner ss`` and ``--corner tt``.
 
 Time reversal in the co-simulation at a 4 us step
 -------------------------------------------------

@@ -121,14 +121,13 @@ inputs           driven by sky130_fd_sc_hd__buf_2
 cmp is timed from the falling edge because that is when the comparator latches. The comparator's
 delay runs from the falling edge of clk at the search to cmp crossing dvdd/2, through the level
 shifters that clock and enable it and into 20 fF. The ``cmp_delay`` bench steps the overdrive at the
-comparator's inputs from 10 mV down to 0.1 mV
-(``signoff sim signoff/sirtrim.toml cmp_delay --corner ss``). With the level shifter as built now,
-it prints 4.7 ns at tt. At ss its decisions at 10 mV and 1 mV take 4.9 to 6.3 ns (read from its
-log), but its decision at +0.1 mV, which follows one at -1 mV, comes out wrong, so the bench prints
-no figure there (design failures, "A comparator decision at 0.1 mV after the level shifter
-changed"). Before the level shifter was redrawn, the same bench gave 6.1 ns at ss with every
-decision right. The budget of 1 us leaves room for a decision on a far smaller overdrive and still
-costs nothing against the 50 us half period.
+comparator's inputs from 10 mV down to 0.1 mV, with the sign alternating so that cmp changes at
+every decision (``signoff sim signoff/sirtrim.toml cmp_delay --corner ss``). It prints 5.2 ns at tt,
+7.1 ns at ss and 4.3 ns at ff, and the slowest decision is always the one at -0.1 mV. The bench
+runs at a reltol of 1e-5, like the model's comparator testbench. At ngspice's default of 1e-3 the
+latch resolves 0.1 mV at random, and at ss it once decided it wrong (design failures, "A comparator
+decision at 0.1 mV after the level shifter changed"). The budget of 1 us leaves room for a decision
+on a far smaller overdrive and still costs nothing against the 50 us half period.
 
 After the flow, ``flow/reports.py`` reads the reports and prints the figures:
 
