@@ -100,12 +100,13 @@ class Model:
         trial = MSB_TRIAL
 
         while trial:
-            distance = total - self.levels[code] - (self.threshold + self.hysteresis * (0.5 - previous))
+            error = total - self.levels[code]
+            boundary = self.threshold + self.hysteresis * (0.5 - previous)
             if self.noise > 0:
-                keep = norm.cdf(distance / self.noise)
-                drop = norm.cdf(-distance / self.noise)
+                keep = norm.cdf((error - boundary) / self.noise)
+                drop = norm.cdf((boundary - error) / self.noise)
             else:
-                keep = (distance > 0).astype(float)
+                keep = (error > boundary).astype(float)
                 drop = 1 - keep
             code = np.hstack([code, code & ~trial]) | (trial >> 1)
             probability = np.hstack([probability * keep, probability * drop])
