@@ -31,6 +31,13 @@ residual is
 
     r(x) = x + Vos - L(c_final) - h.
 
+The figure ``p_exceed`` is the probability that one calibration leaves more than 150 uV. At a
+decision whose noiseless left side exceeds its right side by ``d``, the comparator says 1 with
+probability ``Phi(d / sigma)``, where ``sigma`` is the rms noise at the decision. The model follows
+both outcomes of every decision down to the 1024 final codes, multiplies the probabilities along
+each path and sums those of the codes whose residual exceeds 150 uV. A user's bridge has one fixed
+offset, so the figure is the largest of these sums over the sweep.
+
 The DAC's levels come from superposition. With ``D0`` the level of code 0 and ``d_k`` the step of
 control ``k`` switched on alone,
 
@@ -62,7 +69,8 @@ parameter              testbench                                        figure
                        nominal zero
 output impedance       .ac of the same testbench with a test current    ``zout_ohm``
                        between the outputs, fitted per side as R0 in
-                       series with L parallel to Rol
+                       series with L parallel to Rol by least squares
+                       on the relative error, 10 Hz to 10 MHz
 ``T``, ``H``           the comparator clocked at 10 kHz, its inputs     ``cmp_offset_uv``,
                        driven through the fitted impedance into the     ``cmp_hysteresis_uv``,
                        bench load, by a stepped search and then a       ``cmp_kickback_uv``
@@ -108,8 +116,9 @@ Numerical care
   then solved again, each from a supply ramp of its own, which takes about three times longer. A
   run fails, and the model exits non-zero, when ngspice
   fails or reports an aborted analysis, when a figure is missing, garbled or not a number, when
-  the gains at the two codes differ by more than 0.2 %, or when the comparator's decisions do not
-  cross the threshold once each way.
+  the gains at the two codes differ by more than 0.2 %, when the output impedance's fit misses
+  the reading by more than 10 % rms or leaves R0, L or Rol out of range, or when the comparator's
+  decisions do not cross the threshold once each way.
 
 Running it
 ----------
@@ -127,8 +136,11 @@ and comparator leave at most half an LSB, a comparator offset of +2 mV at the ou
 threshold by +20 uV (and -2 mV by -20 uV), a leg 3 LSB too heavy leaves a gap of 4 LSB and a
 residual of 3.5 LSB at code 576 alone, while a leg 3 LSB too light only overlaps and keeps half an
 LSB, the search follows ``rtl/search.sv`` on codes worked by hand, the readings of the amplifier
-and comparator testbenches return known gains, offsets and thresholds, and a testbench whose output
-is missing, garbled or aborted makes the model exit non-zero.
+and comparator testbenches return known gains, offsets and thresholds, the impedance fit recovers a
+known network to 0.01 % (2 % with 1 % noise on the reading) and refuses zeros, NaN and short
+readings, ``p_exceed`` gives the noiseless outcome with the noise off, ``Phi(-d / sigma)`` for a
+single decision near its threshold and agrees with a seeded Monte Carlo of the search within four
+standard errors, and a testbench whose output is missing, garbled or aborted makes the model exit non-zero.
 
 Agreement with the transistors
 ------------------------------
@@ -178,7 +190,11 @@ cpu_s                      54 to 249         55 to 283         54 to 83
 =========================  ================  ================  ================
 
 The worst residual is half an LSB plus about four standard deviations of the noise, as expected
-from 8001 offsets. Without mismatch the amplifier and the comparator are symmetric, so their
+from 8001 offsets. ``p_exceed`` came after that run. The model bench run alone at each corner
+(``signoff sim``) gave 3.6e-36 at tt, 2.1e-52 at ss and 5.1e-27 at ff, and 1.9e-35 to 4.0e-27 over
+the 16 samples at tt, with every other figure as in the tables. To exceed 150 uV the search must
+take a wrong decision 125 uV or more from its threshold, which is 11 to 15 standard deviations of
+the noise. Without mismatch the amplifier and the comparator are symmetric, so their
 offsets read well under a microvolt. The comparator's hysteresis is below the resolution of its
 ramp at every corner. Two of the 48 sample runs (tt sample 14 and ss sample 11) needed the
 amplifier's points solved again from ramps, which took them to 4 to 5 CPU minutes. The others took

@@ -8,6 +8,7 @@ import tempfile
 import unittest
 
 import numpy as np
+from scipy.stats import norm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -108,6 +109,54 @@ class Search(unittest.TestCase):
         self.assertGreater(np.max(np.abs(spread)), 0.9 * LSB)
 
 
+class Exceed(unittest.TestCase):
+    """Probability that one search leaves more than the limit, against known answers."""
+
+    def test_noiseless_gives_the_noiseless_outcome(self):
+        steps = ideal_steps(LSB)
+        steps[8] += 3 * LSB
+        levels, half = code_weights(steps)
+        bridge = sweep(20e-3, 1e-6)
+        for hysteresis in (0.0, 3e-6):
+            model = Model(levels=levels - 511.5 * LSB, half=half, threshold=2e-6, hysteresis=hysteresis)
+            _, residual = model.search(bridge)
+            outcome = (np.abs(residual) > 150e-6).astype(float)
+            self.assertGreater(np.sum(outcome), 10)
+            self.assertTrue(np.array_equal(model.p_exceed(bridge), outcome))
+        self.assertEqual(np.max(ideal_model().p_exceed(bridge)), 0.0)
+
+    def test_one_decision_near_its_threshold(self):
+        # 300.2 decides 0.2 above code 300 and at least 0.8 from every other threshold; a wrong
+        # decision there ends at 299, 0.7 off, so only it exceeds a limit of 0.5
+        for sigma in (0.05, 0.1):
+            model = Model(levels=np.arange(1024.0), half=0.5, noise=sigma)
+            found = model.p_exceed(np.array([300.2]), limit=0.5)[0]
+            self.assertAlmostEqual(found / norm.cdf(-0.2 / sigma), 1, delta=1e-6)
+
+    def test_hysteresis_moves_the_threshold(self):
+        # the decision on 300 follows a 1 (296 kept), so its threshold drops by half the hysteresis
+        model = Model(levels=np.arange(1024.0), half=0.5, noise=0.05, hysteresis=0.1)
+        found = model.p_exceed(np.array([300.2]), limit=0.5)[0]
+        self.assertAlmostEqual(found / norm.cdf(-0.25 / 0.05), 1, delta=1e-6)
+
+    def test_agrees_with_a_seeded_monte_carlo(self):
+        model = ideal_model(noise=20e-6, threshold=3e-6, hysteresis=8e-6)
+        offsets = np.array([-3.2e-3, 0.0, 1.01e-3, 6.26e-3, 12.5e-3])
+        limit, draws = 40e-6, 100000
+        expected = model.p_exceed(offsets, limit=limit)
+        self.assertTrue(np.all(expected > 0.005))
+        _, residual = model.search(np.repeat(offsets, draws), np.random.default_rng(7))
+        sampled = np.mean(np.abs(residual.reshape(len(offsets), draws)) > limit, axis=1)
+        error = np.sqrt(expected * (1 - expected) / draws)
+        self.assertTrue(np.all(np.abs(sampled - expected) < 4 * error), (sampled, expected))
+
+    def test_chunks_do_not_change_the_answer(self):
+        model = ideal_model(noise=15e-6)
+        bridge = sweep(1e-3, 3e-6)
+        self.assertTrue(np.allclose(model.p_exceed(bridge, chunk=7), model.p_exceed(bridge, chunk=1000),
+                                    rtol=1e-12, atol=0))
+
+
 class Linearity(unittest.TestCase):
 
     def test_known_dnl_and_inl(self):
@@ -194,25 +243,73 @@ class Assembly(unittest.TestCase):
         self.assertAlmostEqual(model.noise, 5e-6, delta=1e-15)
 
 
+def measured_impedance(r0, inductance, plateau, frequency=np.logspace(1, 7, 61)):
+    """The differential impedance that the amplifier bench reads for a known network and its load."""
+    omega = 2 * np.pi * frequency
+    own = blocks.output_network(r0, inductance, plateau, omega)
+    load = 1 / (1 / 100e3 + 1j * omega * 10e-12)
+    total = 1 / (1 / own + 1 / load)
+    return np.column_stack([frequency, total.real, total.imag])
+
+
 class Impedance(unittest.TestCase):
 
+    network = (30.0, 0.05, 16e3)
+
+    def assert_network(self, fitted, truth, tolerance):
+        for name, value, expected in zip(("R0", "L", "Rol"), fitted, truth):
+            self.assertLess(abs(value / expected - 1), tolerance, f"{name} {value:.6g} for {expected:.6g}")
+
     def test_fit_recovers_the_network(self):
-        frequency = np.logspace(1, 7, 61)
-        omega = 2 * np.pi * frequency
-        r0, inductance, plateau = 30.0, 0.05, 16e3
-        own = r0 + 1 / (1 / (1j * omega * inductance) + 1 / plateau)
-        load = 1 / (1 / 100e3 + 1j * omega * 10e-12)
-        total = 1 / (1 / own + 1 / load)
-        fitted = blocks.fit_output_impedance(np.column_stack([frequency, total.real, total.imag]))
-        self.assertAlmostEqual(fitted[0], r0 / 2, delta=0.01)
-        self.assertAlmostEqual(fitted[1], inductance / 2, delta=0.002)
-        self.assertAlmostEqual(fitted[2], plateau / 2, delta=0.05 * plateau / 2)
+        fitted = blocks.fit_output_impedance(measured_impedance(*self.network))
+        self.assert_network(fitted, [value / 2 for value in self.network], 1e-4)
+
+    def test_fit_recovers_a_noisy_network(self):
+        zout = measured_impedance(*self.network)
+        rng = np.random.default_rng(5)
+        zout[:, 1:] *= 1 + 0.01 * rng.standard_normal((len(zout), 2))
+        fitted = blocks.fit_output_impedance(zout)
+        self.assert_network(fitted, [value / 2 for value in self.network], 0.02)
+
+    def test_check_catches_a_wrong_answer(self):
+        # the tolerance above must fail on a factor 2 in any element, or on two elements swapped
+        truth = [value / 2 for value in self.network]
+        wrong = [[truth[0] * 2, truth[1], truth[2]], [truth[0], truth[1] / 2, truth[2]],
+                 [truth[0], truth[1], truth[2] * 2], [truth[2], truth[1], truth[0]]]
+        for answer in wrong:
+            with self.subTest(answer=answer), self.assertRaises(AssertionError):
+                self.assert_network(answer, truth, 0.02)
+
+    def test_fit_starts_from_a_poor_guess(self):
+        # a plateau far above the load hides it at high frequencies, but the fit still finds it
+        for network in ((5.0, 0.5, 2e3), (200.0, 0.002, 200e3)):
+            with self.subTest(network=network):
+                fitted = blocks.fit_output_impedance(measured_impedance(*network))
+                self.assert_network(fitted, [value / 2 for value in network], 1e-3)
 
     def test_capacitive_reading_is_refused(self):
         frequency = np.logspace(1, 7, 61)
         total = 1 / (1j * 2 * np.pi * frequency * 1e-9)
         with self.assertRaises(BenchError):
             blocks.fit_output_impedance(np.column_stack([frequency, total.real, total.imag]))
+
+    def test_garbled_readings_are_refused(self):
+        good = measured_impedance(*self.network)
+        zeros = good.copy()
+        zeros[:, 1:] = 0
+        one_zero = good.copy()
+        one_zero[7, 1:] = 0
+        nan = good.copy()
+        nan[20, 2] = np.nan
+        infinite = good.copy()
+        infinite[3, 1] = np.inf
+        falling = good[::-1].copy()
+        cases = {"zeros": zeros, "one zero": one_zero, "nan": nan, "infinite": infinite,
+                 "falling frequency": falling, "three points": good[:3], "empty": good[:0],
+                 "two columns": good[:, :2]}
+        for name, zout in cases.items():
+            with self.subTest(case=name), self.assertRaises(BenchError):
+                blocks.fit_output_impedance(zout)
 
 
 def comparator_wave(rising, falling, kick=50e-6, search_end=0.0, dvdd=1.8):
