@@ -111,15 +111,9 @@ spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 420 -240 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {capa.sym} 480 -290 0 0 {name=Cw_m
-m=1
-value=5f
-}
-C {lab_pin.sym} 480 -260 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {RC, MR, RR: i_fc into the input
 diode of the sink mirror, RC sets
-the cascode gate (bias) above it.
-Cw_m: sink gate route} 300 -120 0 0 0.15 0.15 {}
+the cascode gate (bias) above it.} 300 -120 0 0 0.15 0.15 {}
 N 400 -480 400 -450 {lab=bias}
 N 400 -390 400 -370 {lab=m}
 N 400 -370 400 -350 {lab=m}
@@ -274,14 +268,7 @@ impact-ionisation current inside the
 cascode at ss and -40 C} 1060 -290 0 0 0.15 0.15 {}
 N 1000 -270 1000 -200 {lab=xp}
 N 1000 -200 1000 -170 {lab=xp}
-N 1000 -200 860 -200 {lab=xp}
-N 860 -200 800 -200 {lab=xp}
-C {capa.sym} 860 -170 0 0 {name=Cw_xp
-m=1
-value=5f
-}
-C {lab_pin.sym} 860 -140 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {route to the driver gate} 740 -120 0 0 0.15 0.15 {}
+N 1000 -200 800 -200 {lab=xp}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 -140 0 1 {name=MCP
 W=10
 L=2
@@ -334,12 +321,6 @@ T {shared gates} 1240 -680 0 0 0.25 0.25 {}
 N 1040 -440 1300 -440 {lab=cmc}
 N 1300 -440 1560 -440 {lab=cmc}
 N 1300 -490 1300 -440 {lab=cmc}
-C {capa.sym} 1300 -410 0 0 {name=Cw_cmc
-m=1
-value=10f
-}
-C {lab_pin.sym} 1300 -380 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {route from cmfb} 1320 -370 0 0 0.15 0.15 {}
 N 1040 -300 1300 -300 {lab=pc}
 N 1300 -300 1560 -300 {lab=pc}
 C {lab_pin.sym} 1300 -300 3 0 {name=l26 sig_type=std_logic lab=pc}
@@ -428,14 +409,7 @@ spiceprefix=X
 T {as MPCP} 1700 -290 0 0 0.15 0.15 {}
 N 1600 -270 1600 -200 {lab=xn}
 N 1600 -200 1600 -170 {lab=xn}
-N 1600 -200 1740 -200 {lab=xn}
-N 1740 -200 1800 -200 {lab=xn}
-C {capa.sym} 1740 -170 0 0 {name=Cw_xn
-m=1
-value=5f
-}
-C {lab_pin.sym} 1740 -140 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {route to the driver gate} 1740 -120 0 0 0.15 0.15 {}
+N 1600 -200 1800 -200 {lab=xn}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -140 0 0 {name=MCN
 W=10
 L=2
