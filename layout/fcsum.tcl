@@ -249,8 +249,12 @@ proc bank {cell l per dummies x y resistors} {
 # rows from the bottom: sink row, resistor banks, top sources
 
 # sink row, about y = 0, under its gate bands
+# The ring must stay within 15 um of the middle of the sinks (LU.2), since it is the row's only tap.
 set y_n 0.0
 set n_ring_dy [expr {$sink_w / 2.0 + 1.4}]
+if {$n_ring_dy > 14.5} {
+    error "sinks of $sink_w um are too wide for the tap ring alone"
+}
 foreach {name offset} {
     sump 1.2  sumn -1.2  xp 3.6  xn -3.6  ptop 6.0  mt -6.0
     dp 8.4  dn -8.4  pc 9.6  mpc -9.6  vss 10.8  mr -10.8
@@ -264,7 +268,7 @@ band n_bias bias [expr {$y_n + $n_ring_dy + 2.5}]
 # share their centroid. Every unit has its source on the left, so that a difference between source
 # and drain strips hits both sides alike.
 set sink_half {p n n p n p p n n p}
-set sink_pitch 11.0
+set sink_pitch [expr {$sink_l + 2 * 0.29 + 0.42}]
 set sink_row [concat dummy $sink_half mr [lreverse $sink_half] dummy]
 set units [llength $sink_row]
 set k 0
@@ -323,10 +327,10 @@ foreach net $src_nets {
     incr i
 }
 
-# 200 k bank about the centre line. MTP's and MTN's resistors sit at -7 1 6 and -6 -1 7 slots
-# from the centre, MCTP's and MCTN's at -5 2 3 and -3 -2 5, so each group has its centroid and
-# its second moment on the centre line and every P slot mirrors an N slot. The bias resistors
-# take the slots left over.
+# 200 k bank about the centre line. RTP and RTN sit at -7 1 6 and -6 -1 7 slots from the centre,
+# RCTP and RCTN at -5 2 3 and -3 -2 5, so every group has its centroid on the centre line, each P
+# group has the second moment of its N group, and every P slot mirrors an N slot. The bias
+# resistors take the slots left over.
 set top_slots {
     {tsp0 1 avdd}  {tsn0 1 avdd}  {tcp0 1 avdd}  {vss 1 mr}  {tcn0 1 avdd}  {tcn1 1 avdd}
     {tsn1 1 avdd}  {bias -1 m}
@@ -384,7 +388,7 @@ foreach name {ptop cmc pc} i {0 1 2} {
 set top_row {
     dummy a0 b0 b1 a1 a2 b2 m m ca0 cb0 cb1 dummy ca1 ca2 cb2 m m b2 a2 a1 b1 b0 a0 dummy
 }
-set top_pitch 9.4
+set top_pitch [expr {$top_l + 2 * 0.29 + 0.82}]
 set slots [llength $top_row]
 set k 0
 foreach role $top_row {
