@@ -263,11 +263,33 @@ compares it with a calibration on transistors at the same corner (the agreement 
 Layout
 ------
 
-gm_core, the two input transconductors, is drawn by ``layout/gm_core.tcl``: a common-centroid array
-of unit fingers with dummies, interdigitated degeneration resistors and the tails mirrored beside
-them. It is DRC clean and matched by LVS, and every figure above simulates it as extracted.
+The whole signal path of the amplifier is drawn, each block by a short Magic script in ``layout/``
+with the kit's device generators, and every figure above simulates those five blocks as extracted
+(capacitance only). The bias, the DAC, the comparator, the level shifters and the por are still
+simulated from their schematics.
 
-.. image:: gm_core_layout.png
+============ =============================================================================================
+block        matching in the layout
+============ =============================================================================================
+gm_core      both pairs as unit fingers in one common-centroid array with dummies, the degeneration
+             resistors interdigitated, the tails mirrored beside them
+fcsum        two halves mirrored about the centre line, the 20 degenerated sinks in one common-centroid
+             row with dummies, the top sources likewise, the cascodes beside them
+outstage     two mirror-image halves, each Miller capacitor and its zero resistor on the centre line
+             beside its driver, the sink units of both sides in one row with dummies
+cmfb         the sense network and the vcm divider symmetric about the centre line, the error pair
+             ordered M1 M2 M2 M1 between dummies
+fbnet        59 unit resistors in one row with a dummy at each end, R2p and R2n four units each,
+             interleaved so that R1, R2p and R2n share one centroid (the script checks it)
+============ =============================================================================================
+
+Each block is DRC clean in the kit's KLayout deck and in Magic and matched by LVS, and each has a
+configuration of its own: fbnet's gain ratio within ±0.2 % over four mismatch samples, and for the
+other three the loop's phase margins with that block extracted. The picture shows them as placed
+for the assembly, from left to right fbnet, gm_core, fcsum, outstage and cmfb (``make
+amplifier-png``).
+
+.. image:: amplifier_layout.png
 
 The search is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd.
 

@@ -205,3 +205,61 @@ fix. No requirement was eased.
      - misses a row (fault not caught)
      - The fault is aimed at the nominal model row, with a slip that fails with the noise off.
      - model_fault entry, aimed at model_nominal
+
+Fourth round
+------------
+
+Once the specification stood, the plan gained the layouts of fbnet, fcsum, outstage and cmfb, each
+with a configuration of its own, and the assembly after them. A reviewer who had no part in the
+revision read the specification and the revised plan against the blocks' netlists and the sign-off's
+manual, and worked cases by hand from the kit's model cards. The figures in the last column come
+from the CI run "drawn-amplifier".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR21
+     - fbnet's row held the gain ratio 1 + 2·R2/R1 + R2/R to ±0.2 % against an ideal tap resistor.
+       The kit's corners move R2 against it by +8.9 % at ss and -10.5 % at ff, which moves the
+       ratio by about 0.1 %, and with R2p and R2n one unit each four mismatch samples would pass
+       together about one run in three.
+     - misses a row
+     - The kit's unit resistor on each tap, so the corner shift cancels. R2p and R2n are each four
+       units (two in series of two in parallel) interleaved about the row's centre, and the layout
+       script stops unless R1, R2p and R2n share one centroid.
+     - fbnet's ratio row, four samples at every corner: @FBNET@
+   * - DR22
+     - fcsum's row was its input-referred noise. Alone it has no operating point, with gm_core it is
+       the gm_noise bench again, and a capacitance-only extraction cannot move a 1 kHz noise figure.
+     - misses a row
+     - fcsum's configuration runs the loop bench with fcsum extracted and its neighbours from their
+       schematics.
+     - fcsum's loop rows, every corner: @FCSUM@
+   * - DR23
+     - outstage's row (its clip levels alone) fails without cmfb, and cmfb's row needed an ideal
+       amplifier around it and reads about zero by symmetry, so it cannot fail.
+     - misses a row
+     - Both configurations run the loop bench with that block extracted and the rest from
+       schematics.
+     - outstage's and cmfb's loop rows, every corner: @OUTSTAGE@; @CMFB@
+   * - DR24
+     - The crossings' configuration kept its own copy of gm_core's layout key, so it would have
+       run newly drawn blocks as schematics without their wire loads, and a layout rule that starts
+       by deleting the layout folder deletes the blocks built before it.
+     - degrades margin
+     - One file of layout keys, included by the sign-off and by the crossings, and a working folder
+       for each block's Magic run.
+     - ``make crossings`` on the drawn blocks (Crossings); this CI run from a clean clone
+   * - DR25
+     - The plan's assembly matched LVS against the top level, which holds the search as d_cosim
+       elements that no layout can match.
+     - blocks the function (the assembly's sign-off)
+     - The assembly's LVS netlist will be sirtrim_core with the flow's final netlist in the kit's
+       cells, and the assembled cell stays out of the models configuration's cells.
+     - not built yet (the assembly is not drawn)

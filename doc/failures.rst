@@ -378,3 +378,70 @@ their worst residual over mismatch, 28.06185 uV at -20 mV, sample 4, is the one 
 calibrations gave on Sparse in the CI run "klu-baseline".
 Run: ``signoff sim signoff/sirtrim.toml calib --corner ss --samples 4 --at bridge_offset_mv=-20,20``,
 once at each step.
+
+The search not loaded under a path with capitals
+------------------------------------------------
+
+agree wrote its calibration deck with the compiled search named by an absolute path, and ngspice
+lowercases the path in a d_cosim model line. In a clone under a folder whose name has capitals,
+ngspice printed "Unable to open input file" with the lowercased path, kept on simulating with the
+search's outputs at zero, done never rose, and agree gave no figure at any corner. agree now copies
+the search into its run folder and names it there by its lowercase file name, as the sign-off's own
+decks do. The test ``tests/search_path.py`` runs three clock periods of the search from a folder
+reached through a link whose path has capitals, and fails when code 0100000000 is not reached. With
+the copy taken out of agree it fails as it should. A live run of a missing search can also hang
+ngspice and Icarus on each other (both threads waiting, seen once), so the failed load is checked on
+a recorded log.
+
+THD at ss set by the output stage's current
+-------------------------------------------
+
+With fbnet and cmfb drawn, THD at ss read -71.59 dB and missed the stretch row (``signoff sim
+signoff/sirtrim.toml thd --corner ss``). The third harmonic dominated, 80 degrees from the
+fundamental, so it came from inside the loop. Three runs on that deck found the cause: without the
+100k load it read -98.7 dB, at 500 Hz -76.4 dB (about the loop gain's 6 dB), and at half the swing
+-84.2 dB (a cubic). Each class-A driver carried 20.9 uA at ss (28.2 at tt, 35.7 at ff), and the
+load and the feedback network take 20 uA at the peak, so the driver swung nearly to zero. The
+high-R corner lowers the 3 uA reference, which sets both the drivers' current and, through the
+transconductors' degeneration, the loop's bandwidth, which is why the low-R crossing did so much
+better. The output stage now runs at 1.4 times its current: ten common-mode sink units and four
+fixed ones a side, and the drivers and limiters 1.4 times as wide, so the limit stays 2.5 times the
+quiescent current. THD at ss is -81.30 dB, tt -89.87 dB and ff -95.92 dB, with both phase margins
+above 82 degrees (``signoff sim signoff/sirtrim.toml thd --corner C`` and ``loop``). A sink alone
+1.4 times as strong, with the drivers as they were, gave -32 dB at ss, because the drivers' gates
+then ran out of room below fcsum's cascodes.
+
+A MIM capacitor larger than the generator allows
+------------------------------------------------
+
+Asked for a 32 by 32 um MIM capacitor, the kit's generator printed "Capacitor width must be <= 30.0"
+and drew a 30 um one, which LVS would have caught as a smaller value. cmfb's script calls the kit's
+draw procedure for the capacitor directly in a cell of its own, which draws the full 32 um.
+
+Thick-oxide layer too narrow on a tap ring
+------------------------------------------
+
+The kit's guard ring is 0.17 um of tap, and on the side of cmfb's pair ring with no device beside it
+the thick-oxide layer came out 0.54 um wide. KLayout's deck failed it (hvi.1, 0.6 um), while Magic's
+DRC passed it. The ring's tap is widened to 0.3 um before the kit's procedure draws it.
+
+Metal1 notch at a diode's gate tie
+----------------------------------
+
+Both DRC decks found a metal1 space of 0.05 um where a strap's via met the gate tie of cmfb's diode
+MLC. The tie now runs the full height of the strap.
+
+Loop bench without the fixture's cells
+--------------------------------------
+
+The first run of cmfb's configuration stopped on an unknown subcircuit, since the loop bench takes
+the comparator and the DAC from its fixture. Every block configuration that runs the loop bench
+includes their schematics' netlists too.
+
+A floating well in fcsum's first layout
+---------------------------------------
+
+LVS of fcsum's first layout found a net with 14 PMOS bodies and nothing else. The top row's dummies
+had their left strips on the avdd band below the row and their right strips and the well's straps
+on the band across it, and a dummy's two strips are separate nodes, so nothing joined the two bands.
+Each dummy's left strip now lands on both bands.

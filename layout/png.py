@@ -1,4 +1,4 @@
-"""Render the built gm_core GDS to a PNG for the README (run with $PYTHON_EXE, which has klayout)."""
+"""Render a built GDS to a PNG for the documents (run with $PYTHON_EXE, which has klayout)."""
 
 import os
 import sys

@@ -128,15 +128,25 @@ comes closest at 48.0 nV/√Hz).
 
 ## Layout
 
-gm_core is drawn by `layout/gm_core.tcl` with the kit's Magic device generators. The input pairs
-sit in four n-wells ordered t1, t2, t2, t1, each holding interleaved fingers of its own pair with a
-dummy at each end, so that Gm1 and Gm2 share a centroid. The tails are two rows of unit devices, the
-second turned 180° about the centre, with the tail reference in the middle. The degeneration
-resistors are two mirrored banks ordered 1p 1n 2p 2n 2n 2p 1n 1p between dummies. The cell is
-309.7 µm by 115.0 µm, DRC clean in both the KLayout deck and Magic, and matched by LVS
-(sign-off of gm_core). The picture is made by `layout/png.py` from the built GDS.
+The amplifier's signal path is drawn: gm_core, fcsum, outstage, cmfb and fbnet, each by a short
+Magic script in `layout/` with the kit's device generators and a few procs shared in
+`layout/common.tcl`. Each block is built in a working folder of its own, is DRC clean in the KLayout
+deck and in Magic, is matched by LVS and has a configuration of its own in `signoff/` (gm_core's
+noise row, fbnet's gain ratio over four mismatch samples, and the loop's phase margins with fcsum,
+outstage or cmfb extracted). Their layout keys are in `signoff/drawn.toml`, which both the sign-off
+and the crossings include, so every figure of the amplifier is one of the extracted blocks.
 
-![gm_core layout](doc/gm_core_layout.png)
+| block | matching | size |
+|---|---|---|
+| gm_core | both pairs as unit fingers in four n-wells ordered t1 t2 t2 t1 with dummies, degeneration resistors ordered 1p 1n 2p 2n 2n 2p 1n 1p, tails mirrored | 309.7 × 115.0 µm |
+| fcsum | halves mirrored about the centre line, the 20 sinks in one row ordered P N N P N P P N N P from each end, the top sources and their resistors centred | 309.1 × 133.7 µm |
+| outstage | mirror-image halves, each Miller capacitor and zero resistor on the centre line beside its driver, the sink units of both sides in one row with dummies | @OUTSIZE@ |
+| cmfb | sense network and vcm divider symmetric about the centre line, error pair M1 M2 M2 M1 | 136.9 × 160.1 µm |
+| fbnet | 59 unit resistors in one row, dummies at the ends, R1, R2p and R2n on one centroid (checked by the script) | 70.1 × 441.5 µm |
+
+`make amplifier-png` places the five side by side, as for the assembly, and draws the picture below.
+
+![the drawn amplifier](doc/amplifier_layout.png)
 
 ## Tools
 
