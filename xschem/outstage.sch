@@ -172,18 +172,11 @@ C {lab_pin.sym} 320 80 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 110 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {fixed part
 of the sink, 12 uA} 380 80 0 0 0.15 0.15 {}
-C {capa.sym} 140 30 0 0 {name=Cw_outp
-m=1
-value=20f
-}
-C {lab_pin.sym} 140 60 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {output route} 20 40 0 0 0.15 0.15 {}
 N 200 -300 200 -270 {lab=avdd}
 N 200 -210 200 -170 {lab=dp}
 N 200 -110 200 0 {lab=outp}
 N 200 0 200 50 {lab=outp}
-N 80 0 140 0 {lab=outp}
-N 140 0 200 0 {lab=outp}
+N 80 0 200 0 {lab=outp}
 N 200 0 280 0 {lab=outp}
 N 280 0 320 0 {lab=outp}
 N 320 0 320 50 {lab=outp}
@@ -296,18 +289,11 @@ spiceprefix=X
 C {lab_pin.sym} 880 80 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 110 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {as MSPF} 740 80 0 0 0.15 0.15 {}
-C {capa.sym} 1060 30 0 0 {name=Cw_outn
-m=1
-value=20f
-}
-C {lab_pin.sym} 1060 60 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {output route} 1160 40 0 0 0.15 0.15 {}
 N 1000 -300 1000 -270 {lab=avdd}
 N 1000 -210 1000 -170 {lab=dn}
 N 1000 -110 1000 0 {lab=outn}
 N 1000 0 1000 50 {lab=outn}
-N 1000 0 1060 0 {lab=outn}
-N 1060 0 1120 0 {lab=outn}
+N 1000 0 1120 0 {lab=outn}
 N 920 0 1000 0 {lab=outn}
 N 880 0 920 0 {lab=outn}
 N 880 0 880 50 {lab=outn}
