@@ -25,12 +25,12 @@ proc pmos {w l nf} {
 
 # Fingers of the drivers are 14 um, so that the middle of every finger lies within 15 um of the
 # ring's taps.
-set limiter   [pmos 14 2 10] ;# MLP, MLN, 140/2
-set driver    [pmos 14 2 4]  ;# MDP, MDN, 56/2
-set diode     [pmos 4 2 1]   ;# MLD, 4/2
-set sink_pair [nmos 5 2 2]   ;# one 5/2 sink unit of each side about a shared source
-set reference [nmos 5 2 1]   ;# MB, MBL, MSG, 5/2 like the sink units they set
-# zero resistors in the middle, a dummy bar on each side
+set limiter   [pmos 14 2 10] ;# MLP, MLN 140/2: limit at 2.5 times the driver's current
+set driver    [pmos 14 2 4]  ;# MDP, MDN 56/2: 42 uA at tt
+set diode     [pmos 4 2 1]   ;# MLD 4/2: reference of both limiters
+set sink_pair [nmos 5 2 2]   ;# 5/2 sink units, one finger of each side about a shared source
+set reference [nmos 5 2 1]   ;# MB, MBL, MSG 5/2: one sink unit each, so the mirrors match
+# RZP and RZN, 20.12 um for the Miller zero, between a dummy bar on each side
 set bank [device sky130_fd_pr__res_high_po_0p69 \
     [dict create w 0.69 l 20.12 nx 4 m 1 guard 1 full_metal 1]]
 select top cell
@@ -232,7 +232,7 @@ foreach sign {-1 1} side {p n} {
 
 # sink row: the two sides' units interleaved and mirrored, references in the middle, a dummy at
 # each end. Each unit has one finger of each side about its vss strip; its orientation alternates
-# so that the two sides' centroids lie within 0.4 um of the centre line.
+# so that each group's centroid lies within 0.5 um of the centre line.
 array unset row_band
 array unset gate_band
 foreach {net offset} {outp 1.5 outn 0.5 plim -0.5} {
