@@ -445,3 +445,17 @@ LVS of fcsum's first layout found a net with 14 PMOS bodies and nothing else. Th
 had their left strips on the avdd band below the row and their right strips and the well's straps
 on the band across it, and a dummy's two strips are separate nodes, so nothing joined the two bands.
 Each dummy's left strip now lands on both bands.
+
+MIM spacing in outstage's first layout
+--------------------------------------
+
+outstage's first layout failed both MIM rules (capm.2b_a and capm.11): its avdd strap on metal3 ran
+0.5 um from a capacitor's bottom plate and 0.7 um from the capacitor layer, and the via stack to xp
+and xn about 0.5 um from the bottom plate, where the rules ask for 1.2 and 1.34 um. The strap now
+starts 1.5 um above the plate, and the via stack moved out on a longer metal4 stub.
+
+Metal1 notch at a resistor bank's guard ring
+--------------------------------------------
+
+Where the vss strap of outstage's resistor guard ring met the dummy bars' head links, the metal1
+left a gap under 0.14 um (met1.2). One 0.3 um metal1 column along the whole guard side closes it.

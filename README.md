@@ -140,7 +140,7 @@ and the crossings include, so every figure of the amplifier is one of the extrac
 |---|---|---|
 | gm_core | both pairs as unit fingers in four n-wells ordered t1 t2 t2 t1 with dummies, degeneration resistors ordered 1p 1n 2p 2n 2n 2p 1n 1p, tails mirrored | 309.7 × 115.0 µm |
 | fcsum | halves mirrored about the centre line, the 20 sinks in one row ordered P N N P N P P N N P from each end, the top sources and their resistors centred | 309.1 × 133.7 µm |
-| outstage | mirror-image halves, each Miller capacitor and zero resistor on the centre line beside its driver, the sink units of both sides in one row with dummies | @OUTSIZE@ |
+| outstage | mirror-image halves, each Miller capacitor and zero resistor on the centre line beside its driver, the sink units of both sides in one row with dummies | 142.6 × 50.5 µm |
 | cmfb | sense network and vcm divider symmetric about the centre line, error pair M1 M2 M2 M1 | 136.9 × 160.1 µm |
 | fbnet | 59 unit resistors in one row, dummies at the ends, R1, R2p and R2n on one centroid (checked by the script) | 70.1 × 441.5 µm |
 
