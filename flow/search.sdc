@@ -6,7 +6,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # The comparator latches on the falling edge and cmp is captured on the next
-# rising one. Its delay is about 6 ns at ss (cmp_delay bench). We allow 1 us, still
+# rising one. Its delay is about 7 ns at ss (cmp_delay bench). We allow 1 us, still
 # far inside the half period, and about zero for hold.
 set_input_delay -clock clk -clock_fall -max 1000.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
