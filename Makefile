@@ -44,7 +44,8 @@ model: all
 
 # what CI checks: the sign-off of every configuration in signoff/, each to its verdict, then the
 # benches' own measurements on signals with known answers
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# analog.toml and drawn.toml are parts that the configurations include, not configurations
+CONFIGS := $(filter-out %.limits.toml signoff/analog.toml signoff/drawn.toml,$(wildcard signoff/*.toml))
 
 test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

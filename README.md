@@ -124,7 +124,7 @@ by `make datasheet` from the run "sign-off".
 Runs outside CI are recorded in the documents "Recorded runs" (a calibration at avdd 2.96 V read at
 3.6 V, a 10 ms reference covered by hold) and "Crossings" (slow and hot, fast and cold, fast and hot
 at 3.0 V, and slow devices with low resistors, where every specification row holds and the noise
-comes closest at 48.0 nV/√Hz).
+comes closest at 47.9 nV/√Hz).
 
 ## Layout
 
