@@ -459,3 +459,11 @@ Metal1 notch at a resistor bank's guard ring
 
 Where the vss strap of outstage's resistor guard ring met the dummy bars' head links, the metal1
 left a gap under 0.14 um (met1.2). One 0.3 um metal1 column along the whole guard side closes it.
+
+Included parts signed off as configurations
+-------------------------------------------
+
+``make test`` signed off every TOML file in ``signoff/`` but the locked limits, so the first CI
+run with the shared corners (``analog.toml``) and layout keys (``drawn.toml``) ran them as
+configurations of their own: ERROR for the layout keys, which name no kind, and FAIL for the corners,
+which have no rows. The Makefile now leaves out both parts by name.

@@ -2,7 +2,7 @@ Recorded runs
 =============
 
 Some runs take too long for CI or cover a case that has no row of its own. They are make targets
-outside CI, and their results are kept here, failures included. Every figure comes from the
+outside CI, and their results are kept here, failures included. The older tables come from the
 schematics with estimated wire loads (gm_core's schematic, before its layout was drawn), and each
 table names the run that made it by make target, corner and samples. "Nominal" is the run without mismatch. Samples 1 to 4 are the sign-off's
 fixed-seed mismatch draws, so sample 4 is the same draw in every table. The corner is tt unless
@@ -113,3 +113,27 @@ ss, avdd 3.6 V     0.6       1.7       1.3        1.1        0.6       2.0      
 
 Every output switches within 2.2 ns and reaches both rails, so the shifter keeps its margin with the
 input inverter in place of the source-driven input. tt was not run.
+
+Schematic against extracted
+---------------------------
+
+The amplifier's figures once its five blocks were drawn, from their schematics (no wire loads) and
+as extracted (capacitance only), nominal at each corner. The schematic column comes from
+``signoff sim signoff/sirtrim.toml BENCH --corner C --schematic`` for thd, ac, noise, loop and calib
+(+0.6 mV) at each corner (the run "schematic"), and the extracted column from the sign-off of the
+CI run "drawn-amplifier". The current is avdd's and dvdd's after a calibration at +0.6 mV.
+
+================  ======  ==========  ======  ==========  ======  ==========
+figure            tt                  ss                  ff
+----------------  ------------------  ------------------  ------------------
+\                 schem.  extracted   schem.  extracted   schem.  extracted
+================  ======  ==========  ======  ==========  ======  ==========
+THD (dB)          -89.76  @T1@        -81.70  @T2@        -95.97  @T3@
+bandwidth (kHz)   50.01   @B1@        38.02   @B2@        65.88   @B3@
+noise (nV/rtHz)   41.62   @N1@        38.93   @N2@        43.10   @N3@
+PM dm (deg)       87.39   @D1@        87.83   @D2@        86.90   @D3@
+PM cm (deg)       89.13   @C1@        90.36   @C2@        83.09   @C3@
+current (uA)      160.4   @I1@        121.6   @I2@        209.7   @I3@
+================  ======  ==========  ======  ==========  ======  ==========
+
+@REMARK@

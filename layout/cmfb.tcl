@@ -4,24 +4,9 @@ if {[catch {
 
 source [file join [file dirname [info script]] common.tcl]
 
-# The sense caps are 32 um a side, past the generator's 30 um limit, so the kit's draw proc is
-# called directly in a cell of their own.
-load cmfb_cap -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw \
-    [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 32 l 32}]
+mim_cap cmfb_cap 32 32
 
 load cmfb -silent
-
-# unit devices
-proc nmos {w l nf} {
-    return [device sky130_fd_pr__nfet_g5v0d10v5 \
-        [dict create w $w l $l nf $nf guard 0 topc 1 botc 1 full_metal 1]]
-}
-proc pmos {w l nf} {
-    return [device sky130_fd_pr__pfet_g5v0d10v5 \
-        [dict create w $w l $l nf $nf guard 0 topc 1 botc 1 full_metal 1]]
-}
 
 set pair_unit   [nmos 10 2 1] ;# M1, M2, two units a side
 set sink_unit   [nmos 5 2 3]  ;# M4, 15/2 as three fingers
@@ -35,48 +20,8 @@ set bank [device sky130_fd_pr__res_high_po_0p69 \
 select top cell
 edit
 
-# metal2 bands, noted as vias land on them and drawn at the end
 proc band {y offset} {
     return [list [format %.3f [expr {$y + $offset - 0.25}]] [format %.3f [expr {$y + $offset + 0.25}]]]
-}
-
-proc touch {net band x} {
-    global bands
-    set key [list $net {*}$band]
-    if {[info exists bands($key)]} {
-        lassign $bands($key) x0 x1
-        set bands($key) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        set bands($key) [list $x $x]
-    }
-}
-
-proc land {net band x} {
-    lassign $band y0 y1
-    via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
-    touch $net $band $x
-}
-
-# tap ring strapped to a band where the band crosses it
-proc strap {net band x} {
-    lassign $band y0 y1
-    mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
-    land $net $band $x
-}
-
-# The kit's ring is 0.17 um of tap, whose thick-oxide layer comes out under the 0.6 um minimum
-# where no device is near, so the tap is widened to 0.3 um first.
-proc ptap_ring {x0 y0 x1 y1} {
-    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
-        rect mvpsd [expr {$a0 - 0.15}] [expr {$b0 - 0.15}] [expr {$a1 + 0.15}] [expr {$b1 + 0.15}]
-    }
-    area $x0 $y0 $x1 $y1
-    sky130::mvsubconn_guard_draw
-}
-
-proc nwell_ring {x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    sky130::mvnwell_draw
 }
 
 # Each strip of a transistor lands on its net's band. The gate is tied to an outer strip (diodes,

@@ -49,3 +49,62 @@ proc place {cell x y} {
     box values 0 0 0 0
     return [getcell $cell child 0 0 parent [um $x] [um $y]]
 }
+
+# thick-oxide devices, gate contacts on top and, unless bottom is 0, below too
+proc nmos {w l nf {bottom 1}} {
+    return [device sky130_fd_pr__nfet_g5v0d10v5 \
+        [dict create w $w l $l nf $nf guard 0 topc 1 botc $bottom full_metal 1]]
+}
+proc pmos {w l nf {bottom 1}} {
+    return [device sky130_fd_pr__pfet_g5v0d10v5 \
+        [dict create w $w l $l nf $nf guard 0 topc 1 botc $bottom full_metal 1]]
+}
+
+# metal2 bands, noted as vias land on them and drawn at the end
+proc touch {net band x} {
+    global bands
+    set key [list $net {*}$band]
+    if {[info exists bands($key)]} {
+        lassign $bands($key) x0 x1
+        set bands($key) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set bands($key) [list $x $x]
+    }
+}
+
+proc land {net band x} {
+    lassign $band y0 y1
+    via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+    touch $net $band $x
+}
+
+# tap ring strapped to a band where the band crosses it
+proc strap {net band x} {
+    lassign $band y0 y1
+    mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
+    land $net $band $x
+}
+
+# The kit's ring is 0.17 um of tap, whose thick-oxide layer comes out under the 0.6 um minimum
+# where no device is near, so the tap is widened to 0.3 um first.
+proc ptap_ring {x0 y0 x1 y1} {
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect mvpsd [expr {$a0 - 0.15}] [expr {$b0 - 0.15}] [expr {$a1 + 0.15}] [expr {$b1 + 0.15}]
+    }
+    area $x0 $y0 $x1 $y1
+    sky130::mvsubconn_guard_draw
+}
+
+proc nwell_ring {x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    sky130::mvnwell_draw
+}
+
+# A MIM cap past the generator's 30 um limit: the kit's draw proc is called directly, in a cell of
+# its own, since the generator prints a warning and draws a smaller one.
+proc mim_cap {cell w l} {
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
+}

@@ -40,26 +40,17 @@ proc bar_length {l bars} {
     return $bar
 }
 
-# Gate contacts on top only: the PMOS sources leave their strips downwards.
-proc nmos {w l nf} {
-    return [device sky130_fd_pr__nfet_g5v0d10v5 \
-        [dict create w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]]
-}
-proc pmos {w l nf} {
-    return [device sky130_fd_pr__pfet_g5v0d10v5 \
-        [dict create w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]]
-}
 proc poly_bank {l bars} {
     return [device sky130_fd_pr__res_high_po_0p69 \
         [dict create w 0.69 l $l nx $bars m 1 guard 1 full_metal 1]]
 }
 
-set sink_unit  [nmos $sink_w $sink_l 1]
-set mnt_unit   [nmos $mnt_w $sink_l 2]
-set ncasc_unit [nmos $ncasc_w $ncasc_l 1]
-set top_unit   [pmos $top_w $top_l 1]
-set pcasc_unit [pmos $pcasc_w $pcasc_l $pcasc_nf]
-set mpd_unit   [pmos $mpd_w $mpd_l 1]
+set sink_unit  [nmos $sink_w $sink_l 1 0]
+set mnt_unit   [nmos $mnt_w $sink_l 2 0]
+set ncasc_unit [nmos $ncasc_w $ncasc_l 1 0]
+set top_unit   [pmos $top_w $top_l 1 0]
+set pcasc_unit [pmos $pcasc_w $pcasc_l $pcasc_nf 0]
+set mpd_unit   [pmos $mpd_w $mpd_l 1 0]
 
 set top_bar [bar_length $rtop_l $rtop_bars]
 set deg_bar [bar_length $rdeg_l $rdeg_bars]
@@ -84,7 +75,7 @@ proc band {name net y} {
     set band_net($name) $net
 }
 
-proc touch {name x} {
+proc note_span {name x} {
     global span
     if {[info exists span($name)]} {
         lassign $span($name) x0 x1
@@ -94,11 +85,11 @@ proc touch {name x} {
     }
 }
 
-proc land {name x} {
+proc land_at {name x} {
     global bands
     lassign $bands($name) y0 y1
     via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
-    touch $name $x
+    note_span $name $x
 }
 
 # a metal3 lead from a point with metal1 under it to a band
@@ -109,30 +100,15 @@ proc lead {name x y} {
     via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.3}] [expr {min($y, $y0) - 0.2}] [expr {$x + 0.3}] [expr {max($y, $y1) + 0.2}]
     via2 [expr {$x - 0.2}] [expr {$y0 + 0.05}] [expr {$x + 0.2}] [expr {$y1 - 0.05}]
-    touch $name $x
+    note_span $name $x
 }
 
 # tap ring strapped to a band where the band crosses it
-proc strap {name x} {
+proc strap_at {name x} {
     global bands
     lassign $bands($name) y0 y1
     mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
-    land $name $x
-}
-
-# The kit's ring is 0.17 um of tap, whose thick-oxide layer comes out under the 0.6 um minimum
-# where no device is near, so the tap is widened to 0.3 um first.
-proc ptap_ring {x0 y0 x1 y1} {
-    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
-        rect mvpsd [expr {$a0 - 0.15}] [expr {$b0 - 0.15}] [expr {$a1 + 0.15}] [expr {$b1 + 0.15}]
-    }
-    area $x0 $y0 $x1 $y1
-    sky130::mvsubconn_guard_draw
-}
-
-proc nwell_ring {x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    sky130::mvnwell_draw
+    land_at $name $x
 }
 
 # Each strip of a transistor lands on the band that crosses it, or with "drop" runs down in metal1
@@ -153,12 +129,12 @@ proc unit {cell kind x y w l nf strips gate} {
             global bands
             set name [lindex $spec 1]
             rect metal1 [expr {$sx - 0.115}] [lindex $bands($name) 0] [expr {$sx + 0.115}] [expr {$bottom + 0.5}]
-            land $name $sx
+            land_at $name $sx
             if {[llength $spec] > 2} {
-                land [lindex $spec 2] $sx
+                land_at [lindex $spec 2] $sx
             }
         } else {
-            land $spec $sx
+            land_at $spec $sx
         }
     }
     if {$kind eq "n"} {
@@ -184,7 +160,7 @@ proc unit {cell kind x y w l nf strips gate} {
     for {set j 0} {$j < $nf} {incr j} {
         set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
-        land $target $xc
+        land_at $target $xc
     }
 }
 
@@ -214,7 +190,7 @@ proc bank {cell l per dummies x y resistors} {
             rect metal1 [expr {min($gx, $inner) - 0.115}] [expr {min($y0, $y1)}] \
                         [expr {max($gx, $inner) + 0.115}] [expr {max($y0, $y1)}]
         }
-        land r_vss $gx
+        land_at r_vss $gx
     }
 
     set i $dummies
@@ -300,8 +276,8 @@ unit $mnt_unit n $x_mnt $y_n $mnt_w $sink_l 2 {n_mt n_ptop n_mt} {up n_m}
 set n_ring_x0 [expr {$x_mnd - $sink_half_x - 1.2}]
 set n_ring_x1 [expr {$x_mnt + $mnt_half + 1.2}]
 ptap_ring $n_ring_x0 [expr {$y_n - $n_ring_dy}] $n_ring_x1 [expr {$y_n + $n_ring_dy}]
-strap n_vss $n_ring_x0
-strap n_vss $n_ring_x1
+strap_at n_vss $n_ring_x0
+strap_at n_vss $n_ring_x1
 
 # resistor banks, guard rings on one lower line with a vss band over it
 set y_r [expr {$y_n + $n_ring_dy + 4.0}]
@@ -407,8 +383,8 @@ foreach role $top_row {
 set top_edge [expr {($slots - 1) / 2.0 * $top_pitch + $top_l / 2.0 + 0.29}]
 set p_ring_x [expr {$top_edge + 1.2}]
 nwell_ring [expr {-$p_ring_x}] [expr {$y_p - $p_ring_dy}] $p_ring_x [expr {$y_p + $p_ring_dy}]
-strap p_avdd [expr {-$p_ring_x}]
-strap p_avdd $p_ring_x
+strap_at p_avdd [expr {-$p_ring_x}]
+strap_at p_avdd $p_ring_x
 
 # PMOS cascodes in wells of their own on their sources, 2 um from the row's well
 set pcasc_half [expr {($pcasc_nf * ($pcasc_l + 0.29) + 0.29) / 2.0}]
@@ -424,8 +400,8 @@ foreach sign {-1 1} side {p n} {
     set ring_b [expr {$sign * $pcasc_ring_out}]
     nwell_ring [expr {min($ring_a, $ring_b)}] [expr {$y_p - $p_ring_dy}] \
                [expr {max($ring_a, $ring_b)}] [expr {$y_p + $p_ring_dy}]
-    strap p_t$side $ring_a
-    strap p_t$side $ring_b
+    strap_at p_t$side $ring_a
+    strap_at p_t$side $ring_b
 }
 
 # MPD, a diode in a well on its source, left of MPCP
@@ -453,9 +429,9 @@ foreach net {xn ptop} i {0 1} {
 set x_pin_left [expr {$column(vss) - 2.2}]
 set x_pin_right [expr {$column(ptop) + 2.2}]
 foreach name {n_sump n_sumn n_bias s_avdd} {
-    touch $name $x_pin_left
+    note_span $name $x_pin_left
 }
-touch g_cmc $x_pin_right
+note_span g_cmc $x_pin_right
 
 foreach name [array names span] {
     set net $band_net($name)
