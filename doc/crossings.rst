@@ -72,7 +72,7 @@ ss_cold_rclow  18.7          0.996      8.9            9.1            99.95     
 
 The calibration ends at the nominal codes with the gain within 0.09 % of 100 at every crossing. The
 current is avdd's and dvdd's after calibration, at -20 mV. The supply current row is judged at tt
-alone (161.5 uA there), and the fast, hot crossing at 3.0 V draws the most, 222.7 uA, still inside
+alone (163.9 uA there in the CI run "drawn-amplifier"), and the fast, hot crossing at 3.0 V draws the most, 222.7 uA, still inside
 240 uA.
 
 Level shifter and supply order

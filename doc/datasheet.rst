@@ -171,8 +171,9 @@ Electrical characteristics
 
 Every figure below is simulated in ngspice on the kit's models at three corners: tt (3.3 V, 27 °C),
 ss (3.0 V, −40 °C, high resistors and capacitors) and ff (3.6 V, 85 °C, low resistors and
-capacitors), with dvdd at 1.8, 1.62 and 1.95 V. gm_core is simulated as extracted from its layout
-(capacitance only) and every other block from its schematic with estimated wire loads. min and max
+capacitors), with dvdd at 1.8, 1.62 and 1.95 V. gm_core, fcsum, outstage, cmfb and fbnet are
+simulated as extracted from their layouts (capacitance only), and bias, the DAC, the comparator, the
+level shifters and the por from their schematics. min and max
 are taken over the corners, the row's conditions (bridge offsets, ramps, directions) and, where the
 row runs them, the fixed-seed mismatch samples. typ is the value at tt without mismatch, the mean
 where the row runs several conditions. The rows marked model come from the Python model, whose
@@ -326,19 +327,18 @@ What is not met
 ---------------
 
 Every row of the specification is met at the three corners. One row of the project's own is not.
-The amplifier's own offset moves with avdd, by up to 22.6 uV (ss, mismatch sample 4) between 3.6 V
+The amplifier's own offset moves with avdd, by up to 25.6 uV (ss, mismatch sample 4) between 3.6 V
 and 2.77 V against a design limit of 15 uV. A trim made at the bottom of the supply range and then
-read at the top therefore carries up to about 23 uV more residual offset, which the residual rows
+read at the top therefore carries up to about 26 uV more residual offset, which the residual rows
 leave out because each calibration is read at the supply it was made at. Six attempts at the tail
 currents' supply dependence did not close it, and the row stays listed as unmet.
 
 Some figures sit close to their limits or rest on estimates:
 
-* THD at ss is −72.05 dB, just inside the −72 dB stretch row.
 * The noise at the decision, which the model draws at each comparator decision, is an estimate
   from .noise, because ngspice's devices make no noise in a transient.
 * At the crossings of the ranges that the three corners leave out (document "Crossings"), the
-  noise reaches 48.0 nV/√Hz (ss, 85 °C) and the power-on reset draws 2.16 uA at ff, −40 °C and
+  noise reaches 47.9 nV/√Hz (ss, 85 °C) and the power-on reset draws 2.16 uA at ff, −40 °C and
   3.6 V, above the 2 uA that the design allows it.
 * The operating points of the thd, ac, noise and loop testbenches converge only through ngspice's
   transient fallback.
@@ -346,8 +346,9 @@ Some figures sit close to their limits or rest on estimates:
 Runs behind this datasheet
 --------------------------
 
-The table and the curves of gain, noise, spectrum and calibration come from the run "sign-off",
-the ``signoff run`` of ``signoff/sirtrim.toml`` that ``.ci/run`` made in a clean clone. The
+The table and the curves of gain, noise, spectrum and calibration come from the run
+"drawn-amplifier", the ``signoff run`` of ``signoff/sirtrim.toml`` that ``.ci/run`` made in a clean
+clone under a path with capitals, with the five amplifier blocks extracted. The
 residual curve comes from ``signoff sim signoff/sirtrim.toml model --corner tt --samples 16 --at
 span_mv=25``, which ``make datasheet`` runs first, and its transistor points from the run
-"sign-off". ``make datasheet`` writes ``doc/datasheet_table.rst`` and ``doc/curves/``.
+"drawn-amplifier". ``make datasheet`` writes ``doc/datasheet_table.rst`` and ``doc/curves/``.

@@ -233,21 +233,21 @@ from the CI run "drawn-amplifier".
      - The kit's unit resistor on each tap, so the corner shift cancels. R2p and R2n are each four
        units (two in series of two in parallel) interleaved about the row's centre, and the layout
        script stops unless R1, R2p and R2n share one centroid.
-     - fbnet's ratio row, four samples at every corner: @FBNET@
+     - fbnet's ratio row, four samples at every corner: 99.946 to 100.05 (tt, ss and ff alike, since the tap resistors' corner shift cancels)
    * - DR22
      - fcsum's row was its input-referred noise. Alone it has no operating point, with gm_core it is
        the gm_noise bench again, and a capacitance-only extraction cannot move a 1 kHz noise figure.
      - misses a row
      - fcsum's configuration runs the loop bench with fcsum extracted and its neighbours from their
        schematics.
-     - fcsum's loop rows, every corner: @FCSUM@
+     - fcsum's loop rows, every corner: dm 86.9° and cm 87.1° at worst (ff)
    * - DR23
      - outstage's row (its clip levels alone) fails without cmfb, and cmfb's row needed an ideal
        amplifier around it and reads about zero by symmetry, so it cannot fail.
      - misses a row
      - Both configurations run the loop bench with that block extracted and the rest from
        schematics.
-     - outstage's and cmfb's loop rows, every corner: @OUTSTAGE@; @CMFB@
+     - outstage's and cmfb's loop rows, every corner: outstage dm 87.1° and cm 83.5° at worst (ff); cmfb dm 86.9° and cm 81.6° at worst (ff)
    * - DR24
      - The crossings' configuration kept its own copy of gm_core's layout key, so it would have
        run newly drawn blocks as schematics without their wire loads, and a layout rule that starts

@@ -111,6 +111,10 @@ whose drains follow avdd. The core's PMOS branch moves about 1.8 %, so fed from 
 move about 4.6 % by the sum, and the offset by about 17 uV if it scales with the current (an
 estimate, not run). The row is listed as open with its figure.
 
+With the five amplifier blocks extracted and the output stage at 1.4 times its current, the worst
+move is 25.6 uV (ss, sample 4) in the CI run "drawn-amplifier", against 22.4 uV in a sign-off of the
+new output stage with only gm_core, fbnet and cmfb drawn. No attempt was made on it in this round.
+
 Wrong decisions at ff
 ---------------------
 

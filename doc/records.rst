@@ -123,17 +123,20 @@ as extracted (capacitance only), nominal at each corner. The schematic column co
 (+0.6 mV) at each corner (the run "schematic"), and the extracted column from the sign-off of the
 CI run "drawn-amplifier". The current is avdd's and dvdd's after a calibration at +0.6 mV.
 
-================  ======  ==========  ======  ==========  ======  ==========
-figure            tt                  ss                  ff
-----------------  ------------------  ------------------  ------------------
-\                 schem.  extracted   schem.  extracted   schem.  extracted
-================  ======  ==========  ======  ==========  ======  ==========
-THD (dB)          -89.76  @T1@        -81.70  @T2@        -95.97  @T3@
-bandwidth (kHz)   50.01   @B1@        38.02   @B2@        65.88   @B3@
-noise (nV/rtHz)   41.62   @N1@        38.93   @N2@        43.10   @N3@
-PM dm (deg)       87.39   @D1@        87.83   @D2@        86.90   @D3@
-PM cm (deg)       89.13   @C1@        90.36   @C2@        83.09   @C3@
-current (uA)      160.4   @I1@        121.6   @I2@        209.7   @I3@
-================  ======  ==========  ======  ==========  ======  ==========
+===============  =========  ========  =========  ========  =========  ========
+figure           tt schem.  tt extr.  ss schem.  ss extr.  ff schem.  ff extr.
+===============  =========  ========  =========  ========  =========  ========
+THD (dB)         -89.76     -89.73    -81.70     -80.80    -95.97     -95.70
+bandwidth (kHz)  50.01      47.79     38.02      36.43     65.88      62.50
+noise (nV/rtHz)  41.62      41.54     38.93      38.86     43.10      43.02
+PM dm (deg)      87.39      87.46     87.83      87.87     86.90      86.98
+PM cm (deg)      89.13      89.36     90.36      88.14     83.09      86.62
+current (uA)     160.4      163.9     121.6      126.4     209.7      212.1
+===============  =========  ========  =========  ========  =========  ========
 
-@REMARK@
+The drawn wiring costs the bandwidth 4 to 5 % at every corner and THD at ss 0.9 dB. Most of it is
+the capacitance that the extracted netlists carry between each Miller capacitor's plates, about
+90 fF beside the 2.05 pF device, since Magic extracts metal4 over the MIM layer as over metal3 and the
+kit's model has its own perimeter term. Whether that is counted twice was not checked. Noise does
+not move, as a capacitance-only extraction cannot move it at 1 kHz. The current rises by 2 to 5 uA,
+and its cause was not looked into.

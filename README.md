@@ -63,27 +63,29 @@ once vref has settled.
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations that `.ci/run` made in a clean
-clone (the run "sign-off"). Each is the worst over the three corners (tt: 3.3 V, 27 °C; ss: 3.0 V,
-−40 °C, high R and C; ff: 3.6 V, 85 °C, low R and C), over the row's bridge offsets and, where the
-row says so, over its fixed-seed mismatch samples (four on transistors, 16 in the model). The limits are the specification's or, below
-the line, the project's own. gm_core is simulated as extracted from its layout (capacitance only),
-and every other block from its schematic with estimated wire loads.
+The figures below come from the `signoff run` of every configuration that `.ci/run` made in a clean
+clone under a path with capitals, with an empty HOME (the run "drawn-amplifier"). Each is the worst
+over the three corners (tt: 3.3 V, 27 °C; ss: 3.0 V, −40 °C, high R and C; ff: 3.6 V, 85 °C, low R
+and C), over the row's bridge offsets and, where the row says so, over its fixed-seed mismatch
+samples (four on transistors, 16 in the model). The limits are the specification's or, below the
+line, the project's own. gm_core, fcsum, outstage, cmfb and fbnet are simulated as extracted from
+their layouts (capacitance only), and bias, the DAC, the comparator, the level shifters and the por
+from their schematics, which is why the sign-off still labels the rows "on the schematic".
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| residual offset after trim (calib, five offsets) | ≤ 150 µV | 23.0 µV | ss, 11.3 mV |
-| residual offset, model, 16 mismatch samples | ≤ 150 µV | 76.9 µV | tt, sample 16 |
-| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 28.1 µV | ss, −20 mV, sample 4 |
+| residual offset after trim (calib, five offsets) | ≤ 150 µV | 22.8 µV | ss, 11.3 mV |
+| residual offset, model, 16 mismatch samples | ≤ 150 µV | 80.6 µV | ff, sample 1 |
+| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 29.6 µV | ff, −20 mV, sample 1 |
 | calibration time | ≤ 1.5 ms | 1.237 ms | ff |
-| supply current after calibration | ≤ 240 µA | 138.2 µA | tt |
-| gain to a 5 mV bridge step (function, function_typical) | 99 to 101 | 99.93 to 99.95 V/V | ff, tt |
-| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.86 to 100.40 V/V | ff, ss |
-| THD at 1.6 Vpp and 1 kHz (stretch −72 dB) | ≤ −66 dB | −72.05 dB | ss |
-| −3 dB bandwidth | ≥ 20 kHz | 36.2 kHz | ss |
-| input-referred noise at 1 kHz | ≤ 50 nV/√Hz | 43.1 nV/√Hz | ff |
-| phase margin, differential loop | ≥ 45° | 86.3° | ff |
-| phase margin, common-mode loop | ≥ 45° | 65.8° | ff |
+| supply current after calibration | ≤ 240 µA | 163.9 µA | tt |
+| gain to a 5 mV bridge step (function, function_typical) | 99 to 101 | 99.95 to 99.96 V/V | ff, tt |
+| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.94 to 100.47 V/V | ff, ss |
+| THD at 1.6 Vpp and 1 kHz (stretch −72 dB) | ≤ −66 dB | −80.80 dB | ss |
+| −3 dB bandwidth | ≥ 20 kHz | 36.4 kHz | ss |
+| input-referred noise at 1 kHz | ≤ 50 nV/√Hz | 43.0 nV/√Hz | ff |
+| phase margin, differential loop | ≥ 45° | 87.0° | ff |
+| phase margin, common-mode loop | ≥ 45° | 86.6° | ff |
 | start-up (10 µs and 1 ms ramps) | ≤ 100 µs | 68.6 µs | ss, 10 µs |
 | start-up order (dvdd, vref 100 µs early or 500 µs late) | ≤ 100 µs | 67.5 µs | ss |
 | model residual less the transistors', mid-bin near +13 mV | ≤ 40 µV | 0.11 µV | tt |
@@ -93,33 +95,38 @@ and every other block from its schematic with estimated wire loads.
 | flow: worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 48997 ns; 0.11 ns | slow; fast |
 | gm_core alone, noise at 1 kHz with fcsum as load (extracted) | ≤ 50 nV/√Hz | 42.2 nV/√Hz | ff |
 | *project rows* | | | |
-| residual offset, model without mismatch | ≤ 150 µV | 65.5 µV | ff |
+| THD with the design's margin (thd_design) | ≤ −75 dB | −80.80 dB | ss |
+| residual offset, model without mismatch | ≤ 150 µV | 65.7 µV | ff |
 | transistors' code less the model's, 10 µV inside each edge of the bin | 0 | 0 | every corner |
 | self-checking bench on the flow's final netlist | 0 | 0 | |
 | avdd pin current with avdd at 0, dvdd and vref present | ≤ 1 µA | 0.0008 µA | ff |
-| overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 32.6 µs | ss, nominal, −45 mV trial |
-| Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.995 | ss, 2.77 V |
-| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 22.6 µV (open) | ss, sample 4 |
-| residual after hold, vref rising over 1 ms | ≤ 150 µV | 11.7 µV | tt, +20 mV |
-| code and gain beyond the span (±30 mV) | 1023, 0; 99 to 101 | 1023, 0; 99.92 V/V | ff |
+| overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 32.7 µs | ss, nominal, −45 mV trial |
+| Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.995 | ss |
+| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 25.6 µV (open) | ss, sample 4 |
+| residual after hold, vref rising over 1 ms | ≤ 150 µV | 11.4 µV | ss, +20 mV |
+| code and gain beyond the span (±30 mV) | 1023, 0; 99 to 101 | 1023, 0; 99.95 V/V | ff |
 | por: avdd rising trip, four samples | 2.80 to 2.95 V | 2.869 to 2.896 V | |
 | por: dvdd rising trip, four samples | ≤ 1.50 V | 1.413 V | ss, sample 4 |
 | por: release after avdd valid, 10 µs ramp | ≤ 80 µs | 68.3 µs | ss |
+| fbnet alone: gain ratio with a unit resistor on each tap, four samples (extracted) | 99.8 to 100.2 | 99.946 to 100.05 | every corner alike |
+| loop margins, dm and cm, with fcsum extracted | ≥ 45° | 86.9°, 87.1° | ff |
+| loop margins, dm and cm, with outstage extracted | ≥ 45° | 87.1°, 83.5° | ff |
+| loop margins, dm and cm, with cmfb extracted | ≥ 45° | 86.9°, 81.6° | ff |
 
 The calib bench also prints the offset before trim (`offset_before_uv`, the bridge's offset plus the
 amplifier's own, from the final code and the residual), which gates nothing. Over the four mismatch
-samples the amplifier's own offset lies between −0.72 and +0.82 mV (calib, ±20 mV, the three
+samples the amplifier's own offset lies between −0.51 and +0.86 mV (calib, ±20 mV, the three
 corners).
 
 Every row of the lock is met at tt, ss and ff, and so is every row of the project's own but one.
 `signoff/pending` lists that one: the offset's move with the supply misses its 15 µV at ss (the
 design failures document the six attempts). The sign-off therefore ends SIGNOFF OPEN for sirtrim
-and SIGNOFF PASS for gm_core. The model's figures come from block simulations at the same corner
+and SIGNOFF PASS for gm_core, fbnet, fcsum, outstage and cmfb. The model's figures come from block simulations at the same corner
 and seed, and its noise at each decision is an estimate from .noise.
 
 The datasheet (`doc/datasheet.rst`) gives the IP's characteristics with minimum, typical and
 maximum over the corners, its curves, and how to connect and use it. Its table and curves are made
-by `make datasheet` from the run "sign-off".
+by `make datasheet` from the run "drawn-amplifier".
 
 Runs outside CI are recorded in the documents "Recorded runs" (a calibration at avdd 2.96 V read at
 3.6 V, a 10 ms reference covered by hold) and "Crossings" (slow and hot, fast and cold, fast and hot
@@ -188,16 +195,9 @@ some cases feed a broken input that the bench must refuse.
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
 recorded runs, and `make logic`, `make flow` and `make search-png` run the search's benches by hand.
-On a clean clone with an empty HOME, `.ci/run` took 17.7 and 22.0 min on 8 cores (the runs "klu"
-and "klu-final", whose benches differ only in comments, with the calibration benches on ngspice's
-KLU solver), within the specification's 30 minutes. On the same machine the commit before KLU took
-20.7 min (the run "klu-baseline"), and the run "sign-off" took 54 min when it was made. The spread
-between runs of the same benches here is larger than what KLU saves, which was measured as CPU time
-on one calibration (0.73 of Sparse's, the run "solver-profile" of calib at tt, +0.6 mV). In "klu" the sirtrim sign-off's spec check took 854 s: the 39
-calibrations of calib took 57 s each on average, the 9 agree runs 119 s each (95 s of it in the
-calibration at reltol 1e-4) and the 51 model runs 28 s each. "klu" and "klu-final" gave the same
-figures, and every figure of the results table again to the digits shown there, with the same
-verdicts.
+On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 24.7 min on 8
+cores (the run "drawn-amplifier"), within the specification's 30 minutes. Before the four blocks
+were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
 
 ## Layout of the repository
 
@@ -212,7 +212,7 @@ verdicts.
 | `model/` | the Python model of errors and noise, and the agree bench |
 | `scripts/` | the datasheet's table and curves |
 | `benches/` | ngspice decks and their shared fixtures |
-| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the IP and each drawn block), the parts they include, the locked limits and the pending list |
 | `crossings/` | the corners of the crossing runs |
 | `tests/` | the planted faults, and the tests of the measurements, the symbol, the model and the flow's reports, with their cases |
 | `doc/` | datasheet, design review, design failures, recorded runs, crossings, model, logic, layout pictures |
