@@ -194,7 +194,8 @@ some cases feed a broken input that the bench must refuse.
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
-recorded runs, and `make logic`, `make flow` and `make search-png` run the search's benches by hand.
+recorded runs, `make logic`, `make flow` and `make search-png` run the search's benches by hand,
+and `make amplifier-png` draws the picture of the drawn blocks.
 On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 24.7 min on 8
 cores (the run "drawn-amplifier"), within the specification's 30 minutes. Before the four blocks
 were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
@@ -205,7 +206,7 @@ were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
 |---|---|
 | `xschem/` | leaf cells, one a schematic, with their symbols, and the top-level symbol `sirtrim.sym` |
 | `spice/` | compositions: `cfia.spice`, `sirtrim_core.spice`, `sirtrim.spice` |
-| `layout/` | the Magic script that draws gm_core, and the script for its picture |
+| `layout/` | the Magic scripts of the five drawn blocks and their shared procs, and the scripts for their picture |
 | `rtl/` | the calibration search in SystemVerilog |
 | `tb/` | the search's self-checking testbench and reset test |
 | `flow/` | the search's OpenROAD flow: configuration, constraints, report reader, picture script |
@@ -214,5 +215,5 @@ were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
 | `benches/` | ngspice decks and their shared fixtures |
 | `signoff/` | the sign-off configurations (the IP and each drawn block), the parts they include, the locked limits and the pending list |
 | `crossings/` | the corners of the crossing runs |
-| `tests/` | the planted faults, and the tests of the measurements, the symbol, the model and the flow's reports, with their cases |
+| `tests/` | the planted faults, and the tests of the measurements, the symbol, the model, the flow's reports and the search's loading under a path with capitals, with their cases |
 | `doc/` | datasheet, design review, design failures, recorded runs, crossings, model, logic, layout pictures |
