@@ -190,9 +190,9 @@ cpu_s                      54 to 249         55 to 283         54 to 83
 =========================  ================  ================  ================
 
 The worst residual is half an LSB plus about four standard deviations of the noise, as expected
-from 8001 offsets. ``p_exceed`` came after that run. The model bench run alone at each corner
-(``signoff sim``) gave 3.6e-36 at tt, 2.1e-52 at ss and 5.1e-27 at ff, and 1.9e-35 to 4.0e-27 over
-the 16 samples at tt, with every other figure as in the tables. To exceed 150 uV the search must
+from 8001 offsets. ``p_exceed`` came after that run. In the CI run "drawn-amplifier", with the output
+stage at its later current and the amplifier drawn, it reads 5.9e-36 at tt, 6.8e-52 at ss and
+4.8e-27 at ff without mismatch, and at most 1.5e-20 over the 48 sample runs (ff, sample 16). To exceed 150 uV the search must
 take a wrong decision 125 uV or more from its threshold, which is 11 to 15 standard deviations of
 the noise. Without mismatch the amplifier and the comparator are symmetric, so their
 offsets read well under a microvolt. The comparator's hysteresis is below the resolution of its

@@ -24,45 +24,6 @@ proc band {y offset} {
     return [list [format %.3f [expr {$y + $offset - 0.25}]] [format %.3f [expr {$y + $offset + 0.25}]]]
 }
 
-# Each strip of a transistor lands on its net's band. The gate is tied to an outer strip (diodes,
-# dummies) or taken up or down to its gate band by a riser on every finger.
-proc unit {cell kind x y w l nf strips gate} {
-    global row_band gate_band
-    place $cell $x $y
-    set pitch [expr {$l + 0.29}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $strips $k]
-        land $net $row_band($net) [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-    if {$kind eq "n"} {
-        lassign {0.16 0.39} pad_in pad_out
-    } else {
-        lassign {0.205 0.435} pad_in pad_out
-    }
-    set top [expr {$y + $w / 2.0}]
-    lassign $gate how target
-    if {$how eq "tie"} {
-        set sx [expr {$x + ($target - $nf / 2.0) * $pitch}]
-        set bottom [expr {$y - $w / 2.0}]
-        if {$target == 0} {
-            rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.3}] [expr {$top + $pad_out}]
-        } else {
-            rect metal1 [expr {$sx - 0.3}] $bottom [expr {$sx + 0.115}] [expr {$top + $pad_out}]
-        }
-        return
-    }
-    lassign $gate_band($target) b0 b1
-    for {set j 0} {$j < $nf} {incr j} {
-        set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
-        if {$how eq "up"} {
-            rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
-        } else {
-            rect metal1 [expr {$xc - 0.2}] $b0 [expr {$xc + 0.2}] [expr {$y - $w / 2.0 - $pad_in}]
-        }
-        land $target $gate_band($target) $xc
-    }
-}
-
 # resistor bank, centred on the origin
 # Left to right there are two dummy bars, ten resistors of four bars each and two dummy bars. A
 # resistor ends on the lower heads of its outer bars. The order is mirrored about the centre line,
@@ -179,7 +140,7 @@ foreach {x strips gate} {
     -12.8 {lr dref}   {tie 1}
      -3.2 {avdd avdd} {tie 0}
 } {
-    unit $load_unit p $x $y_p 8 8 1 $strips $gate
+    mos_unit $load_unit p $x $y_p 8 8 1 $strips $gate
 }
 foreach {x strips gate} {
      4.6 {avdd avdd} {tie 0}
@@ -189,7 +150,7 @@ foreach {x strips gate} {
     27.0 {avdd cmo}  {up ls}
     32.6 {avdd avdd} {tie 0}
 } {
-    unit $mirror_unit p $x $y_p 4 4 1 $strips $gate
+    mos_unit $mirror_unit p $x $y_p 4 4 1 $strips $gate
 }
 nwell_ring -37.5 [expr {$y_p - 5.4}] 36.1 [expr {$y_p + 5.9}]
 strap avdd $row_band(avdd) -37.5
@@ -213,10 +174,10 @@ foreach {x strips gate} {
       6.0 {s cmc}    {up scm}
      10.0 {vss vss}  {tie 0}
 } {
-    unit $pair_unit n $x $y_n1 10 2 1 $strips $gate
+    mos_unit $pair_unit n $x $y_n1 10 2 1 $strips $gate
 }
-unit $sink_unit n 16.0 $y_n1 5 2 3 {s2 avdd s2 avdd} {down vcm}
-unit $sense_unit n 21.5 $y_n1 5 2 1 {s2 ls} {up scm}
+mos_unit $sink_unit n 16.0 $y_n1 5 2 3 {s2 avdd s2 avdd} {down vcm}
+mos_unit $sense_unit n 21.5 $y_n1 5 2 1 {s2 ls} {up scm}
 ptap_ring -12.5 [expr {$y_n1 - 7.4}] 24.0 [expr {$y_n1 + 7.4}]
 strap vss $row_band(vss) -12.5
 strap vss $row_band(vss) 24.0
@@ -234,7 +195,7 @@ foreach strips {
     {vss vss} {s2 vss} {s2 vss} {s vss} {bias vss} {vss s} {vss s2} {vss s2} {vss vss}
 } k {0 1 2 3 4 5 6 7 8} {
     set gate [expr {"s2" in $strips || "s" in $strips || "bias" in $strips ? {up bias} : {tie 0}}]
-    unit $tail_unit n [expr {($k - 4) * 9.6}] $y_n2 4 8 1 $strips $gate
+    mos_unit $tail_unit n [expr {($k - 4) * 9.6}] $y_n2 4 8 1 $strips $gate
 }
 ptap_ring -43.7 [expr {$y_n2 - 3.2}] 43.7 [expr {$y_n2 + 4.2}]
 strap vss $row_band(vss) -43.7

@@ -108,3 +108,45 @@ proc mim_cap {cell w l} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw \
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
 }
+
+# Each strip lands on its net's band ("-" for none). Gate actions: "tie K" joins strip K to the
+# top pad of the finger beside it, "up NET" and "down NET" take every finger's pad to its gate band.
+proc mos_unit {cell kind x y w l nf strips gates} {
+    global row_band gate_band
+    place $cell $x $y
+    set pitch [expr {$l + 0.29}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {$net ne "-"} {
+            land $net $row_band($net) [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        }
+    }
+    if {$kind eq "n"} {
+        lassign {0.16 0.39} pad_in pad_out
+    } else {
+        lassign {0.205 0.435} pad_in pad_out
+    }
+    set top [expr {$y + $w / 2.0}]
+    set bottom [expr {$y - $w / 2.0}]
+    foreach {how target} $gates {
+        if {$how eq "tie"} {
+            set sx [expr {$x + ($target - $nf / 2.0) * $pitch}]
+            if {$target < $nf} {
+                rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.3}] [expr {$top + $pad_out}]
+            } else {
+                rect metal1 [expr {$sx - 0.3}] $bottom [expr {$sx + 0.115}] [expr {$top + $pad_out}]
+            }
+            continue
+        }
+        lassign $gate_band($target) b0 b1
+        for {set j 0} {$j < $nf} {incr j} {
+            set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
+            if {$how eq "up"} {
+                rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
+            } else {
+                rect metal1 [expr {$xc - 0.2}] $b0 [expr {$xc + 0.2}] [expr {$bottom - $pad_in}]
+            }
+            land $target $gate_band($target) $xc
+        }
+    }
+}

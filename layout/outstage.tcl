@@ -11,7 +11,7 @@ load outstage -silent
 # Fingers of the drivers are 14 um, so that the middle of every finger lies within 15 um of the
 # ring's taps.
 set limiter   [pmos 14 2 10] ;# MLP, MLN 140/2: limit at 2.5 times the driver's current
-set driver    [pmos 14 2 4]  ;# MDP, MDN 56/2: 42 uA at tt
+set driver    [pmos 14 2 4]  ;# MDP, MDN 56/2: 39 uA at tt
 set diode     [pmos 4 2 1]   ;# MLD 4/2: reference of both limiters
 set sink_pair [nmos 5 2 2]   ;# 5/2 sink units, one finger of each side about a shared source
 set reference [nmos 5 2 1]   ;# MB, MBL, MSG 5/2: one sink unit each, so the mirrors match
@@ -20,48 +20,6 @@ set bank [device sky130_fd_pr__res_high_po_0p69 \
     [dict create w 0.69 l 20.12 nx 4 m 1 guard 1 full_metal 1]]
 select top cell
 edit
-
-# Each strip lands on its net's band ("-" for none). Gate actions: "tie K" joins strip K to the
-# top pad of the finger beside it, "up NET" and "down NET" take every finger's pad to its gate band.
-proc unit {cell kind x y w l nf strips gates} {
-    global row_band gate_band
-    place $cell $x $y
-    set pitch [expr {$l + 0.29}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $strips $k]
-        if {$net ne "-"} {
-            land $net $row_band($net) [expr {$x + ($k - $nf / 2.0) * $pitch}]
-        }
-    }
-    if {$kind eq "n"} {
-        lassign {0.16 0.39} pad_in pad_out
-    } else {
-        lassign {0.205 0.435} pad_in pad_out
-    }
-    set top [expr {$y + $w / 2.0}]
-    set bottom [expr {$y - $w / 2.0}]
-    foreach {how target} $gates {
-        if {$how eq "tie"} {
-            set sx [expr {$x + ($target - $nf / 2.0) * $pitch}]
-            if {$target < $nf} {
-                rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.3}] [expr {$top + $pad_out}]
-            } else {
-                rect metal1 [expr {$sx - 0.3}] $bottom [expr {$sx + 0.115}] [expr {$top + $pad_out}]
-            }
-            continue
-        }
-        lassign $gate_band($target) b0 b1
-        for {set j 0} {$j < $nf} {incr j} {
-            set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
-            if {$how eq "up"} {
-                rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
-            } else {
-                rect metal1 [expr {$xc - 0.2}] $b0 [expr {$xc + 0.2}] [expr {$bottom - $pad_in}]
-            }
-            land $target $gate_band($target) $xc
-        }
-    }
-}
 
 # floorplan, mirrored about x = 0
 set column_x 53.5   ;# limiter over driver in one well each side
@@ -94,7 +52,7 @@ foreach sign {-1 1} side {p n} {
     for {set k 0} {$k <= 10} {incr k} {
         lappend strips [expr {$k % 2 ? "d$side" : "avdd"}]
     }
-    unit $limiter p $xc $y_limiter 14 2 10 $strips {up plim}
+    mos_unit $limiter p $xc $y_limiter 14 2 10 $strips {up plim}
     lassign $row_band(avdd) y0 y1
     via2 [expr {$xc - 11.5}] [expr {$y0 + 0.1}] [expr {$xc + 11.5}] [expr {$y1 - 0.1}]
 
@@ -104,7 +62,7 @@ foreach sign {-1 1} side {p n} {
     set row_band(d$side) {-12.0 -10.0}
     set row_band(out$side) {-22.0 -21.0}
     set gate_band(x$side) {-25.6 -25.1}
-    unit $driver p $xc $y_driver 14 2 4 [list d$side out$side d$side out$side d$side] [list down x$side]
+    mos_unit $driver p $xc $y_driver 14 2 4 [list d$side out$side d$side out$side d$side] [list down x$side]
     rect metal2 [expr {$xc - 5.0}] -10.0 [expr {$xc + 5.0}] -5.5
 
     set ring_x 12.495
@@ -136,7 +94,7 @@ array unset row_band
 array unset gate_band
 set row_band(avdd) {2.0 3.0}
 set gate_band(plim) $plim_band
-unit $diode p 0.0 $y_diode 4 2 1 {avdd -} {tie 1 up plim}
+mos_unit $diode p 0.0 $y_diode 4 2 1 {avdd -} {tie 1 up plim}
 nwell_ring -2.19 [expr {$y_diode - 3.335}] 2.19 [expr {$y_diode + 3.335}]
 strap avdd $row_band(avdd) -2.19
 strap avdd $row_band(avdd) 2.19
@@ -195,17 +153,17 @@ foreach sign {-1 1} {
     foreach role $sink_order k {1 2 3 4 5 6 7 8} {
         set x [expr {$sign * (9.2 + ($k - 1) * $sink_pitch)}]
         if {$role eq "dummy"} {
-            unit $sink_pair n $x $y_sink 5 2 2 {vss vss vss} {tie 0 tie 2}
+            mos_unit $sink_pair n $x $y_sink 5 2 2 {vss vss vss} {tie 0 tie 2}
             continue
         }
         set strips [expr {$k % 2 ? {outp vss outn} : {outn vss outp}}]
         set gate [expr {$role eq "C" ? {up sg} : {down bias}}]
-        unit $sink_pair n $x $y_sink 5 2 2 $strips $gate
+        mos_unit $sink_pair n $x $y_sink 5 2 2 $strips $gate
     }
 }
-unit $reference n -4.0 $y_sink 5 2 1 {vss -} {tie 1 up sg}      ;# MSG
-unit $reference n 0.0 $y_sink 5 2 1 {vss -} {tie 1 down bias}   ;# MB
-unit $reference n 4.0 $y_sink 5 2 1 {vss plim} {down bias}      ;# MBL
+mos_unit $reference n -4.0 $y_sink 5 2 1 {vss -} {tie 1 up sg}      ;# MSG
+mos_unit $reference n 0.0 $y_sink 5 2 1 {vss -} {tie 1 down bias}   ;# MB
+mos_unit $reference n 4.0 $y_sink 5 2 1 {vss plim} {down bias}      ;# MBL
 set sink_ring_x 57.335
 ptap_ring [expr {-$sink_ring_x}] [expr {$y_sink - 4.6}] $sink_ring_x [expr {$y_sink + 4.6}]
 strap vss $row_band(vss) [expr {-$sink_ring_x}]

@@ -122,8 +122,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -140 0 0 {name=l7 sig_type=std_logic lab=avdd}
-T {PMOS driver, 42 uA at tt,
-29 uA at ss against the
+T {PMOS driver, 39 uA at tt,
+28 uA at ss against the
 load's 20 uA peak} -60 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -100 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
 }

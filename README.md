@@ -151,7 +151,8 @@ and the crossings include, so every figure of the amplifier is one of the extrac
 | cmfb | sense network and vcm divider symmetric about the centre line, error pair M1 M2 M2 M1 | 136.9 × 160.1 µm |
 | fbnet | 59 unit resistors in one row, dummies at the ends, R1, R2p and R2n on one centroid (checked by the script) | 70.1 × 441.5 µm |
 
-`make amplifier-png` places the five side by side, as for the assembly, and draws the picture below.
+The sizes are the bounding boxes of the GDS that `make layout` builds. `make amplifier-png` places
+the five side by side, as for the assembly, and draws the picture below.
 
 ![the drawn amplifier](doc/amplifier_layout.png)
 
