@@ -12,68 +12,58 @@ N 480 220 1420 220 {lab=vss}
 T {output sense} 100 -460 0 0 0.3 0.3 {}
 C {iopin.sym} 140 -330 0 1 {name=p3 lab=outp}
 N 140 -330 200 -330 {lab=outp}
-N 200 -330 300 -330 {lab=outp}
 N 200 -330 200 -230 {lab=outp}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -300 2 0 {name=RSP0
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -300 2 0 {name=RSP0[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 320 -300 0 1 {name=l1 sig_type=std_logic lab=vss}
-N 300 -270 300 -230 {lab=sp}
-C {lab_wire.sym} 300 -245 0 0 {name=l2 sig_type=std_logic lab=sp}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -200 2 0 {name=RSP1
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -200 2 0 {name=RSP1[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 320 -200 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {2 x 200 k a side: 400 k
-hardly loads the outputs} 350 40 0 0 0.2 0.2 {}
+hardly loads the outputs. Each
+200 k is four 105.9 um bars} 350 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=CSP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 200 -170 200 -100 {lab=scm}
-N 300 -170 300 -100 {lab=scm}
 N 200 -100 300 -100 {lab=scm}
-N 300 -100 300 -30 {lab=scm}
 N 200 -100 200 -30 {lab=scm}
 N 300 -100 560 -100 {lab=scm}
 C {lab_wire.sym} 500 -100 0 0 {name=l4 sig_type=std_logic lab=scm}
 T {MIM 32 x 32: lead across
 the sense for the cm loop} 20 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 2 1 {name=CSN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 0 0 1 {name=RSN1
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 0 0 1 {name=RSN1[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-N 300 30 300 70 {lab=sn}
-C {lab_wire.sym} 300 55 0 0 {name=l7 sig_type=std_logic lab=sn}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 100 0 1 {name=RSN0
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 100 0 1 {name=RSN0[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 320 100 0 1 {name=l8 sig_type=std_logic lab=vss}
 N 200 30 200 130 {lab=outn}
-N 200 130 300 130 {lab=outn}
 N 140 130 200 130 {lab=outn}
 C {iopin.sym} 140 130 0 1 {name=p4 lab=outn}
 T {main error amplifier} 520 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 -340 2 1 {name=RLC
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 -340 2 1 {name=RLC[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 580 -340 0 0 {name=l9 sig_type=std_logic lab=vss}
-N 600 -370 600 -400 {lab=avdd}
-N 600 -310 600 -270 {lab=lc}
-C {lab_wire.sym} 600 -285 0 0 {name=l10 sig_type=std_logic lab=lc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -240 0 0 {name=MLC
 W=8
 L=8
@@ -100,16 +90,13 @@ C {iopin.sym} 480 -150 0 1 {name=p6 lab=cmc}
 T {8/8 diode and 200 k set cmc,
 mirrored 1:3 by the folded
 stage's MCTP (same geometry)} 340 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 -340 2 0 {name=RLR
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 -340 2 0 {name=RLR[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 820 -340 0 1 {name=l11 sig_type=std_logic lab=vss}
-N 800 -370 800 -400 {lab=avdd}
-N 800 -310 800 -270 {lab=lr}
-C {lab_wire.sym} 800 -285 0 0 {name=l12 sig_type=std_logic lab=lr}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -240 0 1 {name=MLR
 W=8
 L=8
@@ -196,18 +183,15 @@ N 760 90 1200 90 {lab=bias}
 T {vref/2} 960 -460 0 0 0.3 0.3 {}
 C {iopin.sym} 980 -370 0 1 {name=p5 lab=vref}
 N 980 -370 1050 -370 {lab=vref}
-N 1050 -370 1050 -350 {lab=vref}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -320 2 0 {name=RV0
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -320 2 0 {name=RV0[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 1070 -320 0 1 {name=l17 sig_type=std_logic lab=vss}
-N 1050 -290 1050 -250 {lab=v1}
-C {lab_wire.sym} 1050 -265 0 0 {name=l18 sig_type=std_logic lab=v1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -220 2 0 {name=RV1
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -220 2 0 {name=RV1[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -215,28 +199,24 @@ mult=1
 C {lab_pin.sym} 1070 -220 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {four 200 k units:
 vcm = vref/2} 1110 -300 0 0 0.2 0.2 {}
-N 1050 -190 1050 -100 {lab=vcm}
-N 1050 -100 1050 -80 {lab=vcm}
 N 840 -100 1050 -100 {lab=vcm}
 N 1050 -100 1260 -100 {lab=vcm}
 C {lab_wire.sym} 960 -100 0 0 {name=l20 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -50 2 0 {name=RV2
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -50 2 0 {name=RV2[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 1070 -50 0 1 {name=l22 sig_type=std_logic lab=vss}
-N 1050 -20 1050 0 {lab=v2}
-C {lab_wire.sym} 1050 -5 0 0 {name=l23 sig_type=std_logic lab=v2}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 30 2 0 {name=RV3
-L=423.5
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 30 2 0 {name=RV3[3:0]
+L=105.875
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 1070 30 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1050 60 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1050 60 0 0 {name=l25 sig_type=std_logic lab=rv3[2:0],vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 140 0 1 {name=MB
 W=4
 L=8
@@ -264,15 +244,15 @@ N 1200 140 1180 140 {lab=vss}
 N 1180 140 1180 220 {lab=vss}
 T {diode for i_cm} 1230 180 0 0 0.2 0.2 {}
 T {overload sink amplifier} 1280 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -100 0 0 {name=M4
-W=15
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -100 0 0 {name=M4[2:0]
+W=5
 L=2
 nf=1
 mult=1
-ad=4.35
-pd=30.58
-as=4.35
-ps=30.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -297,7 +277,8 @@ spiceprefix=X
 C {lab_pin.sym} 1500 -100 0 0 {name=l27 sig_type=std_logic lab=vss}
 N 1540 -100 1580 -100 {lab=scm}
 C {lab_pin.sym} 1580 -100 0 1 {name=l28 sig_type=std_logic lab=scm}
-T {unequal on purpose, 5/2 against 15/2:
+T {unequal on purpose, 5/2 against three
+5/2 fingers:
 M3 takes a quarter of the tail at balance,
 so the sinks idle low and open up when
 the output common mode rises in overload} 1560 -60 0 0 0.2 0.2 {}
@@ -371,3 +352,24 @@ N 1640 -150 1700 -150 {lab=cmo}
 C {iopin.sym} 1700 -150 0 0 {name=p8 lab=cmo}
 T {4/4 mirror 1:3 to the output
 stage's common-mode sinks} 1680 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -330 0 0 {name=lrsp00 sig_type=std_logic lab=outp,rsp0[2:0]}
+C {lab_pin.sym} 300 -270 0 0 {name=lrsp01 sig_type=std_logic lab=rsp0[2:0],sp}
+C {lab_pin.sym} 300 -230 0 0 {name=lrsp10 sig_type=std_logic lab=sp,rsp1[2:0]}
+C {lab_pin.sym} 300 -170 0 0 {name=lrsp11 sig_type=std_logic lab=rsp1[2:0],scm}
+C {lab_pin.sym} 300 -30 0 0 {name=lrsn10 sig_type=std_logic lab=scm,rsn1[2:0]}
+C {lab_pin.sym} 300 30 0 0 {name=lrsn11 sig_type=std_logic lab=rsn1[2:0],sn}
+C {lab_pin.sym} 300 70 0 0 {name=lrsn00 sig_type=std_logic lab=sn,rsn0[2:0]}
+C {lab_pin.sym} 300 130 0 0 {name=lrsn01 sig_type=std_logic lab=rsn0[2:0],outn}
+C {lab_pin.sym} 600 -370 0 0 {name=lrlc0 sig_type=std_logic lab=avdd,rlc[2:0]}
+C {lab_pin.sym} 600 -310 0 0 {name=lrlc1 sig_type=std_logic lab=rlc[2:0],lc}
+C {lab_pin.sym} 800 -370 0 0 {name=lrlr0 sig_type=std_logic lab=avdd,rlr[2:0]}
+C {lab_pin.sym} 800 -310 0 0 {name=lrlr1 sig_type=std_logic lab=rlr[2:0],lr}
+C {lab_pin.sym} 1050 -350 0 0 {name=lrv00 sig_type=std_logic lab=vref,rv0[2:0]}
+C {lab_pin.sym} 1050 -290 0 0 {name=lrv01 sig_type=std_logic lab=rv0[2:0],v1}
+C {lab_pin.sym} 1050 -250 0 0 {name=lrv10 sig_type=std_logic lab=v1,rv1[2:0]}
+C {lab_pin.sym} 1050 -190 0 0 {name=lrv11 sig_type=std_logic lab=rv1[2:0],vcm}
+C {lab_pin.sym} 1050 -80 0 0 {name=lrv20 sig_type=std_logic lab=vcm,rv2[2:0]}
+C {lab_pin.sym} 1050 -20 0 0 {name=lrv21 sig_type=std_logic lab=rv2[2:0],v2}
+C {lab_pin.sym} 1050 0 0 0 {name=lrv30 sig_type=std_logic lab=v2,rv3[2:0]}
+C {lab_pin.sym} 600 -270 0 0 {name=llc sig_type=std_logic lab=lc}
+C {lab_pin.sym} 800 -270 0 0 {name=llr sig_type=std_logic lab=lr}

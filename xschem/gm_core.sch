@@ -133,15 +133,15 @@ N 1220 290 1220 370 {lab=s2n}
 C {lab_wire.sym} 1220 340 0 0 {name=l21 sig_type=std_logic lab=s2n}
 C {iopin.sym} 260 400 0 1 {name=p3 lab=inp}
 N 260 400 340 400 {lab=inp}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 400 0 0 {name=M1P[3:0]
-W=160
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 400 0 0 {name=M1P[15:0]
+W=40
 L=1.6
 nf=1
 mult=1
-ad=46.4
-pd=320.58
-as=46.4
-ps=320.58
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -149,15 +149,15 @@ spiceprefix=X
 }
 N 380 400 420 400 {lab=t1}
 N 420 400 420 140 {lab=t1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 1 {name=M1N[3:0]
-W=160
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 1 {name=M1N[15:0]
+W=40
 L=1.6
 nf=1
 mult=1
-ad=46.4
-pd=320.58
-as=46.4
-ps=320.58
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -167,22 +167,22 @@ N 580 400 540 400 {lab=t1}
 N 540 400 540 140 {lab=t1}
 N 620 400 700 400 {lab=inn}
 C {iopin.sym} 700 400 0 0 {name=p4 lab=inn}
-T {input pairs: 4 x 160/1.6, 1024 um2
-a side for flicker noise, weak inversion.
+T {input pairs: 16 fingers of 40/1.6,
+1024 um2 a side for flicker noise, weak inversion.
 Each n-well sits on its own tail, so
 without body effect Gm holds against avdd.
 Gm2 drains cross: M2P to sumn, M2N to sump} 630 420 0 0 0.2 0.2 {}
 C {iopin.sym} 900 400 0 1 {name=p5 lab=fbp}
 N 900 400 980 400 {lab=fbp}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=M2P[3:0]
-W=160
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=M2P[15:0]
+W=40
 L=1.6
 nf=1
 mult=1
-ad=46.4
-pd=320.58
-as=46.4
-ps=320.58
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -190,15 +190,15 @@ spiceprefix=X
 }
 N 1020 400 1060 400 {lab=t2}
 N 1060 400 1060 140 {lab=t2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 400 0 1 {name=M2N[3:0]
-W=160
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 400 0 1 {name=M2N[15:0]
+W=40
 L=1.6
 nf=1
 mult=1
-ad=46.4
-pd=320.58
-as=46.4
-ps=320.58
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5

@@ -89,40 +89,41 @@ N 540 -100 540 140 {lab=bias}
 N 360 140 540 140 {lab=bias}
 N 540 140 840 140 {lab=bias}
 T {driver p} 0 -400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -240 0 1 {name=MLP
-W=140
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -240 0 1 {name=MLP[9:0]
+W=14
 L=2
 nf=1
 mult=1
-ad=40.6
-pd=280.58
-as=40.6
-ps=280.58
+ad=4.06
+pd=28.58
+as=4.06
+ps=28.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -240 0 0 {name=l6 sig_type=std_logic lab=avdd}
-T {limits the driver to 2.5x its
-quiescent current, so the outputs
+T {ten 14/2 fingers: limits the driver
+to 2.5x its quiescent current, so the outputs
 clip evenly about vcm} -60 -270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -140 0 1 {name=MDP
-W=56
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -140 0 1 {name=MDP[3:0]
+W=14
 L=2
 nf=1
 mult=1
-ad=16.24
-pd=112.58
-as=16.24
-ps=112.58
+ad=4.06
+pd=28.58
+as=4.06
+ps=28.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -140 0 0 {name=l7 sig_type=std_logic lab=avdd}
-T {PMOS driver, 39 uA at tt,
+T {PMOS driver, four 14/2 fingers,
+39 uA at tt,
 28 uA at ss against the
 load's 20 uA peak} -60 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -100 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
@@ -213,15 +214,15 @@ N 620 210 620 230 {lab=sg}
 N 620 210 680 210 {lab=sg}
 N 620 290 620 330 {lab=vss}
 T {driver n} 1040 -400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -240 0 0 {name=MLN
-W=140
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -240 0 0 {name=MLN[9:0]
+W=14
 L=2
 nf=1
 mult=1
-ad=40.6
-pd=280.58
-as=40.6
-ps=280.58
+ad=4.06
+pd=28.58
+as=4.06
+ps=28.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -229,15 +230,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 -240 0 1 {name=l15 sig_type=std_logic lab=avdd}
 T {as MLP} 1160 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -140 0 0 {name=MDN
-W=56
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -140 0 0 {name=MDN[3:0]
+W=14
 L=2
 nf=1
 mult=1
-ad=16.24
-pd=112.58
-as=16.24
-ps=112.58
+ad=4.06
+pd=28.58
+as=4.06
+ps=28.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
