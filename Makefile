@@ -100,6 +100,15 @@ calib-supply-step: all
 		--corner $(RECORD_CORNER) --samples 4 --at bridge_offset_mv=-20,0.6,20 || status=1; \
 	exit $$status
 
+# The calibration at the benches' reltol (ngspice's default 1e-3) and at 1e-4, five bridge
+# offsets, tt and ss, for the numerical spread of the residual in the document "Recorded runs".
+calib-reltol: all
+	status=0; \
+	for corner in tt ss; do \
+	  signoff sim signoff/sirtrim.toml calib -j 2 --out build/signoff/calib-reltol-$$corner --corner $$corner \
+		--at bridge_offset_mv=-20,-9.7,0.6,11.3,20 --at solver_reltol=1e-3,1e-4 || status=1; done; \
+	exit $$status
+
 # the level shifter at its hardest corners, and at ss with avdd at 3.6 V
 level-shifter: all
 	status=0; \
@@ -127,6 +136,6 @@ search-png: build/flow/orfs/results/sky130hd/search/base/6_final.gds
 build/flow/orfs/results/sky130hd/search/base/6_final.gds:
 	$(MAKE) flow
 
-.PHONY: all cells rtl layout amplifier-png calib model calib-late-vref calib-supply-step test datasheet crossings clean logic flow search-png level-shifter
+.PHONY: all cells rtl layout amplifier-png calib model calib-late-vref calib-supply-step calib-reltol test datasheet crossings clean logic flow search-png level-shifter
 clean:
 	rm -rf build

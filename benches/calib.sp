@@ -4,6 +4,10 @@
 .param vdd=3.3 dvdd=1.8 bridge_offset_mv=0.6
 .param t_step=1.75m
 
+* ngspice's default reltol, which the recorded run of make calib-reltol tightens to 1e-4
+.param solver_reltol=1e-3
+.options reltol={solver_reltol}
+
 * supplies: dvdd and vref first, avdd from 0 to the corner value in 100 us
 Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 Vvref vref 0 pwl(0 0 10u {vref_v})
