@@ -105,7 +105,7 @@ calib-supply-step: all
 calib-reltol: all
 	status=0; \
 	for corner in tt ss; do \
-	  signoff sim signoff/sirtrim.toml calib -j 2 --out build/signoff/calib-reltol-$$corner --corner $$corner \
+	  signoff sim signoff/sirtrim.toml calib -j 2 --samples 0 --out build/signoff/calib-reltol-$$corner --corner $$corner \
 		--at bridge_offset_mv=-20,-9.7,0.6,11.3,20 --at solver_reltol=1e-3,1e-4 || status=1; done; \
 	exit $$status
 
