@@ -269,14 +269,7 @@ N 2700 80 2680 80 {lab=vss}
 N 2680 80 2680 240 {lab=vss}
 T {15R in series makes the binary
 slot 16R like a thermometer leg} 2740 175 0 0 0.2 0.2 {}
-C {capa.sym} 3000 80 0 0 {name=Cw_fbp
-m=1
-value=50f
-}
-N 3000 110 3000 240 {lab=vss}
-N 3000 50 3000 10 {lab=fbp}
 N 3000 10 3100 10 {lab=fbp}
-T {ladder output wiring} 3020 120 0 0 0.2 0.2 {}
 
 T {ladder n, thermometer legs} 80 640 0 0 0.3 0.3 {}
 N 40 720 1050 720 {lab=vref}
@@ -470,11 +463,4 @@ N 2700 880 2680 880 {lab=vss}
 N 2680 880 2680 1040 {lab=vss}
 T {15R in series makes the binary
 slot 16R like a thermometer leg} 2740 975 0 0 0.2 0.2 {}
-C {capa.sym} 3000 880 0 0 {name=Cw_fbn
-m=1
-value=50f
-}
-N 3000 910 3000 1040 {lab=vss}
-N 3000 850 3000 810 {lab=fbn}
 N 3000 810 3100 810 {lab=fbn}
-T {ladder output wiring} 3020 920 0 0 0.2 0.2 {}
