@@ -215,8 +215,8 @@ foreach ladder {p n} side {-1 1} offset {0 1} out {fbp fbn} out_row {0 1} {
     }
     exit_head $slot(tb) -1 ${ladder}ts 35
 
-    # Their switches sit under the groups that have none, two a group, each reached from its row
-    # by a vertical on the group's outer side.
+    # Their switches sit two a group under the nearest groups that have none, each reached from
+    # its row by a vertical beside it.
     set feeds [list ${ladder}ts 35 ${ladder}bs0 36 ${ladder}bs1 37 ${ladder}bs2 38 \
                     ${ladder}bs3 39 ${ladder}bs4 40 ${ladder}bs5 41]
     set controls [expr {$ladder eq "p" ? {ctlb21 ctlb15 ctlb16 ctlb17 ctlb18 ctlb19 ctlb20} \

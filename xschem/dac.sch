@@ -123,6 +123,8 @@ N 580 80 580 240 {lab=vss}
 T {16R leg, unit in series.
 pt[i] joins Rpt[i] to Rpt[i+15], so leg k
 is Rpt[k], Rpt[k+15] ... Rpt[k+225]} 640 175 0 0 0.2 0.2 {}
+T {every unit is fbnet's, 0.69 x 423.5 um (200 k),
+so that R2/Rdac stays one unit's ratio} 640 260 0 0 0.2 0.2 {}
 
 T {ladder p, binary section} 880 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=Mpbp[5:0]
@@ -336,6 +338,7 @@ N 600 880 580 880 {lab=vss}
 N 580 880 580 1040 {lab=vss}
 T {16R leg, unit in series,
 numbered as in ladder p} 640 975 0 0 0.2 0.2 {}
+T {fbnet's unit, as in ladder p} 640 1060 0 0 0.2 0.2 {}
 
 T {ladder n, binary section} 880 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 800 0 0 {name=Mnbp[5:0]
