@@ -187,9 +187,9 @@ foreach ladder {p n} side {-1 1} offset {0 1} out {fbp fbn} out_row {0 1} {
         exit_head $slot($bit) -1 ${ladder}n$tap $r
     }
 
-    # Bits 1, 3 and 5 end on the top heads. Each goes down on metal3 over its own second unit to
-    # the switch row. A bit is at most 32 LSB, so the metal over one of its units moves no step
-    # measurably.
+    # Bits 1, 3 and 5 end on the top heads, so each goes down to the switch row on metal3 over its
+    # own second unit. Those six units are the only ones under metal, a shift that the
+    # capacitance-only extraction cannot show.
     foreach bit {0 1 2 3 4 5} {
         set first $slot(b${bit}a)
         set second $slot(b${bit}b)
