@@ -138,7 +138,7 @@ let level = {$tran_plot}.level
 let reference = {$tran_plot}.reference
 let step = level[1,22] - level[0]
 
-* steps of controls 0 to 20 must all raise the taps, by roughly their weight
+* every control must raise the taps, by roughly its weight
 let ideal = 2 * reference / 1024 / 100
 let weight = vector(22)
 let k = 0
