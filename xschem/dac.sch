@@ -123,6 +123,8 @@ N 580 80 580 240 {lab=vss}
 T {16R leg, unit in series.
 pt[i] joins Rpt[i] to Rpt[i+15], so leg k
 is Rpt[k], Rpt[k+15] ... Rpt[k+225]} 640 175 0 0 0.2 0.2 {}
+T {every unit is fbnet's, 0.69 x 423.5 um (200 k),
+so that R2/Rdac stays one unit's ratio} 640 260 0 0 0.2 0.2 {}
 
 T {ladder p, binary section} 880 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=Mpbp[5:0]
@@ -269,14 +271,7 @@ N 2700 80 2680 80 {lab=vss}
 N 2680 80 2680 240 {lab=vss}
 T {15R in series makes the binary
 slot 16R like a thermometer leg} 2740 175 0 0 0.2 0.2 {}
-C {capa.sym} 3000 80 0 0 {name=Cw_fbp
-m=1
-value=50f
-}
-N 3000 110 3000 240 {lab=vss}
-N 3000 50 3000 10 {lab=fbp}
 N 3000 10 3100 10 {lab=fbp}
-T {ladder output wiring} 3020 120 0 0 0.2 0.2 {}
 
 T {ladder n, thermometer legs} 80 640 0 0 0.3 0.3 {}
 N 40 720 1050 720 {lab=vref}
@@ -343,6 +338,7 @@ N 600 880 580 880 {lab=vss}
 N 580 880 580 1040 {lab=vss}
 T {16R leg, unit in series,
 numbered as in ladder p} 640 975 0 0 0.2 0.2 {}
+T {fbnet's unit, as in ladder p} 640 1060 0 0 0.2 0.2 {}
 
 T {ladder n, binary section} 880 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 800 0 0 {name=Mnbp[5:0]
@@ -470,11 +466,4 @@ N 2700 880 2680 880 {lab=vss}
 N 2680 880 2680 1040 {lab=vss}
 T {15R in series makes the binary
 slot 16R like a thermometer leg} 2740 975 0 0 0.2 0.2 {}
-C {capa.sym} 3000 880 0 0 {name=Cw_fbn
-m=1
-value=50f
-}
-N 3000 910 3000 1040 {lab=vss}
-N 3000 850 3000 810 {lab=fbn}
 N 3000 810 3100 810 {lab=fbn}
-T {ladder output wiring} 3020 920 0 0 0.2 0.2 {}
