@@ -123,24 +123,10 @@ N 640 -190 680 -190 {lab=pb}
 N 680 -190 680 -240 {lab=pb}
 N 640 -190 640 -100 {lab=pb}
 N 640 -100 640 230 {lab=pb}
-N 640 -100 720 -100 {lab=pb}
-C {capa.sym} 720 -70 0 0 {name=Cw_pb
-m=1
-value=10f
-}
-C {lab_pin.sym} 720 -40 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {wire load} 735 -50 0 0 0.15 0.15 {}
 N 440 -210 440 10 {lab=nb}
 N 440 10 440 210 {lab=nb}
 N 440 210 440 230 {lab=nb}
 C {lab_wire.sym} 440 -60 0 0 {name=l16 sig_type=std_logic lab=nb}
-N 440 10 520 10 {lab=nb}
-C {capa.sym} 520 40 0 0 {name=Cw_nb
-m=1
-value=5f
-}
-C {lab_pin.sym} 520 70 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {wire load} 535 80 0 0 0.15 0.15 {}
 N 440 210 480 210 {lab=nb}
 N 480 210 480 260 {lab=nb}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 260 0 1 {name=MN1
