@@ -9,33 +9,34 @@ C {iopin.sym} -400 20 0 1 {name=p2 lab=dvdd}
 C {iopin.sym} -400 40 0 1 {name=p3 lab=vref}
 C {iopin.sym} -400 60 0 1 {name=p4 lab=vss}
 T {supply dividers} -80 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 60 0 0 {name=RA1
-L=3391
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 60 0 0 {name=RA1[85:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=avdd,ra1[84:0]}
 C {lab_pin.sym} -20 60 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {3.39 M: atap is 0.435 avdd,
-so vref/2 at avdd 2.875 V} 30 35 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 160 0 0 {name=RA2
-L=233
+T {86 units: atap is 66/152 of avdd,
+so vref/2 at avdd 2.885 V} 30 35 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 160 0 0 {name=RA2[5:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} -20 160 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {0.23 M: ltap is 0.396 avdd} 30 150 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 260 0 0 {name=RA3
-L=2376
+T {6 units: ltap is 60/152 of avdd} 30 150 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 260 0 0 {name=RA3[59:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} -20 260 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {2.38 M, 6 M in all:
-0.55 uA at 3.3 V} 30 235 0 0 0.12 0.12 {}
+T {60 units, 153 in all (6.2 M):
+0.53 uA at 3.3 V. Units of
+0.35 x 40 um throughout} 30 235 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 360 0 0 {name=RAH
 L=40
 model=res_high_po_0p35
@@ -44,8 +45,8 @@ mult=1
 }
 C {lab_pin.sym} -20 360 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 390 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {40 k in series once avdd
-is good: 30 mV hysteresis} 30 400 0 0 0.12 0.12 {}
+T {one unit in series once avdd
+is good: 29 mV hysteresis} 30 400 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 360 0 0 {name=MH
 W=1
 L=0.5
@@ -64,11 +65,6 @@ C {lab_pin.sym} 280 390 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 360 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {shorts RAH while avdd
 is bad, 2 k on} 290 300 0 0 0.12 0.12 {}
-N 0 90 0 110 {lab=atap}
-N 0 110 0 130 {lab=atap}
-N 0 190 0 210 {lab=ltap}
-N 0 210 0 230 {lab=ltap}
-N 0 290 0 310 {lab=hb}
 N 0 310 0 330 {lab=hb}
 N 0 310 280 310 {lab=hb}
 N 280 310 280 330 {lab=hb}
@@ -77,57 +73,55 @@ N -80 110 -80 660 {lab=atap}
 N 0 210 -60 210 {lab=ltap}
 N -60 210 -60 640 {lab=ltap}
 N 240 360 240 720 {lab=bad_a}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 60 0 0 {name=RV1
-L=2500
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 60 0 0 {name=RV1[61:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=vref,rv1[60:0]}
 C {lab_pin.sym} 480 60 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {equal halves: rtap is vref/2,
-0.5 uA from vref} 530 35 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 160 0 0 {name=RV2
-L=2500
+T {62 units each, equal halves:
+rtap is vref/2, 0.5 uA from vref} 530 35 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 160 0 0 {name=RV2[61:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 480 160 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 190 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 190 0 0 {name=l12 sig_type=std_logic lab=rv2[60:0],vss}
 T {as RV1, a pair for the ratio} 530 150 0 0 0.12 0.12 {}
-N 500 90 500 110 {lab=rtap}
-N 500 110 500 130 {lab=rtap}
 N 500 110 420 110 {lab=rtap}
 N 420 110 420 680 {lab=rtap}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 60 0 0 {name=RD1
-L=807
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 60 0 0 {name=RD1[19:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 1000 30 0 0 {name=l13 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} 1000 30 0 0 {name=l13 sig_type=std_logic lab=dvdd,rd1[18:0]}
 C {lab_pin.sym} 980 60 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {0.81 M, 3.35 M in all:
-0.54 uA from dvdd} 1030 35 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 160 0 0 {name=RD2
-L=2193
+T {20 units, 84 in all (3.4 M):
+0.53 uA from dvdd} 1030 35 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 160 0 0 {name=RD2[54:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 980 160 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {dtap is 0.731 dvdd while
-bad: rising trip 1.27 V at tt} 1030 135 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 260 0 0 {name=RDH
-L=347
+T {55 units: dtap is 55/75 of dvdd
+while bad: rising trip 1.26 V at tt} 1030 135 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 260 0 0 {name=RDH[8:0]
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 980 260 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 290 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {in series once dvdd
+C {lab_pin.sym} 1000 290 0 0 {name=l17 sig_type=std_logic lab=rdh[7:0],vss}
+T {9 units in series once dvdd
 is good: 50 mV hysteresis} 1030 300 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 260 0 0 {name=MHD
 W=1
@@ -147,17 +141,13 @@ C {lab_pin.sym} 1320 290 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 260 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {shorts RDH while
 dvdd is bad} 1330 300 0 0 0.12 0.12 {}
-N 1000 90 1000 110 {lab=dtap}
-N 1000 110 1000 130 {lab=dtap}
 N 1000 110 920 110 {lab=dtap}
 N 920 110 920 700 {lab=dtap}
-N 1000 190 1000 210 {lab=hd}
-N 1000 210 1000 230 {lab=hd}
 N 1000 210 1320 210 {lab=hd}
 N 1320 210 1320 230 {lab=hd}
 N 1280 260 1280 740 {lab=bad_d}
 T {bias} 1560 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 330 0 0 {name=MB[4:1]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 330 0 0 {name=MU[6:1]
 W=0.42
 L=20
 nf=1
@@ -171,13 +161,14 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 300 0 1 {name=l20 sig_type=std_logic lab=s[3:1],avdd}
-C {lab_pin.sym} 1620 360 0 1 {name=l21 sig_type=std_logic lab=nb,s[3:1]}
+C {lab_pin.sym} 1620 300 0 1 {name=l20 sig_type=std_logic lab=s[5:1],avdd}
+C {lab_pin.sym} 1620 360 0 1 {name=l21 sig_type=std_logic lab=nb,s[5:1]}
 C {lab_pin.sym} 1580 330 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 330 0 1 {name=l25 sig_type=std_logic lab=avdd}
-T {gate at vss, four in series
-(MB[4] on nb): 0.44 uA at tt,
-flowing from any avdd} 1640 260 0 0 0.12 0.12 {}
+T {gate at vss, six in series
+(MU[6] on nb): 0.26 uA at tt,
+flowing from any avdd. Four drew
+2.16 uA in all at ff, -40 C, 3.6 V} 1640 260 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 450 0 0 {name=MB5
 W=2
 L=8
@@ -244,32 +235,33 @@ N 1880 390 1920 390 {lab=pb}
 N 1920 390 1960 390 {lab=pb}
 N 1960 390 1960 600 {lab=pb}
 T {avdd comparator against vref} 2160 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 300 0 0 {name=M2
-W=4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 300 0 0 {name=M2[1:0]
+W=2
 L=4
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2320 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {vref/2 side, 16 um2
+T {vref/2 side, two 2/4 fingers
+about a shared source, 16 um2
 against offset} 2120 240 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 300 0 1 {name=M1
-W=4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 300 0 1 {name=M1[1:0]
+W=2
 L=4
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -341,7 +333,6 @@ N 2580 230 2580 250 {lab=o1}
 N 2580 250 2580 270 {lab=o1}
 N 2580 250 2680 250 {lab=o1}
 N 2680 250 2780 250 {lab=o1}
-N 2680 250 2680 280 {lab=o1}
 N 2320 330 2320 360 {lab=cs}
 N 2320 360 2450 360 {lab=cs}
 N 2580 330 2580 360 {lab=cs}
@@ -352,31 +343,12 @@ N 2410 620 2410 420 {lab=nb}
 N 2280 300 2260 300 {lab=rtap}
 N 2260 300 2260 400 {lab=rtap}
 N 2260 400 2260 680 {lab=rtap}
-N 2260 400 2200 400 {lab=rtap}
 N 420 680 2260 680 {lab=rtap}
 N 2260 680 3880 680 {lab=rtap}
 N -80 660 2640 660 {lab=atap}
 N 2640 660 2640 400 {lab=atap}
 N 2640 400 2640 300 {lab=atap}
 N 2640 300 2620 300 {lab=atap}
-N 2640 400 2720 400 {lab=atap}
-C {capa.sym} 2200 430 0 0 {name=Cw_rtap
-m=1
-value=10f
-}
-C {lab_pin.sym} 2200 460 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {route from the divider} 2060 480 0 0 0.12 0.12 {}
-C {capa.sym} 2720 430 0 0 {name=Cw_atap
-m=1
-value=10f
-}
-C {lab_pin.sym} 2720 460 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {route from the divider} 2740 470 0 0 0.12 0.12 {}
-C {capa.sym} 2680 310 0 0 {name=Cw_o1
-m=1
-value=2f
-}
-C {lab_pin.sym} 2680 340 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 200 0 0 {name=IA1
 W=0.42
 L=2
@@ -463,14 +435,14 @@ N 3080 250 3080 720 {lab=bad_a}
 N 240 720 3080 720 {lab=bad_a}
 T {threshold detectors: avdd alive, vref present, dvdd} 3340 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 200 0 0 {name=MLU
-W=0.5
+W=0.75
 L=8
 nf=1
 mult=1
-ad=0.15
-pd=1.58
-as=0.15
-ps=1.58
+ad=0.22
+pd=2.08
+as=0.22
+ps=2.08
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -478,8 +450,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3420 170 0 1 {name=l51 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 3420 200 0 1 {name=l52 sig_type=std_logic lab=avdd}
-T {pull-up, half of
-the pb branch} 3440 110 0 0 0.12 0.12 {}
+T {pull-up, three quarters
+of the pb branch} 3440 110 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 300 0 0 {name=ML
 W=0.42
 L=8
@@ -546,14 +518,14 @@ N 3620 250 3620 270 {lab=ok_l}
 N 3620 250 3720 250 {lab=ok_l}
 N 3720 250 3720 800 {lab=ok_l}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 200 0 0 {name=MVU
-W=0.5
+W=0.75
 L=8
 nf=1
 mult=1
-ad=0.15
-pd=1.58
-as=0.15
-ps=1.58
+ad=0.22
+pd=2.08
+as=0.22
+ps=2.08
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -627,14 +599,14 @@ N 4120 250 4120 270 {lab=ok_v}
 N 4120 250 4220 250 {lab=ok_v}
 N 4220 250 4220 820 {lab=ok_v}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 200 0 0 {name=MDU
-W=0.5
+W=0.75
 L=8
 nf=1
 mult=1
-ad=0.15
-pd=1.58
-as=0.15
-ps=1.58
+ad=0.22
+pd=2.08
+as=0.22
+ps=2.08
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -668,16 +640,10 @@ N 4360 600 4360 200 {lab=pb}
 N 4360 200 4380 200 {lab=pb}
 N 4380 300 4380 400 {lab=dtap}
 N 4380 400 4380 700 {lab=dtap}
-N 4380 400 4440 400 {lab=dtap}
 N 920 700 4380 700 {lab=dtap}
 N 1960 600 3360 600 {lab=pb}
 N 3360 600 3860 600 {lab=pb}
 N 3860 600 4360 600 {lab=pb}
-C {capa.sym} 4440 430 0 0 {name=Cw_dtap
-m=1
-value=10f
-}
-C {lab_pin.sym} 4440 460 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4600 200 0 0 {name=ID1
 W=0.42
 L=2
@@ -933,11 +899,6 @@ N 5510 840 5510 590 {lab=ok_d}
 N 5510 590 5510 200 {lab=ok_d}
 N 5510 200 5530 200 {lab=ok_d}
 N 5510 590 5680 590 {lab=ok_d}
-C {capa.sym} 5800 290 0 0 {name=Cw_clear
-m=1
-value=5f
-}
-C {lab_pin.sym} 5800 320 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {delay} 5960 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 200 0 0 {name=MS
 W=0.42
@@ -958,15 +919,16 @@ C {lab_pin.sym} 6020 200 0 1 {name=l95 sig_type=std_logic lab=avdd}
 T {charges the timer only while clear
 is low; off at low avdd, where
 clear is not driven} 6060 90 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 6020 300 0 0 {name=RC
-L=9000
+C {sky130_fd_pr/res_high_po_0p69.sym} 6020 300 0 0 {name=RC[89:0]
+L=100
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 6000 300 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {4.24 M: with 20 pF, release
-46 to 69 us after the last detector} 6050 290 0 0 0.12 0.12 {}
+T {90 units of 0.69 x 100 um, 4.24 M:
+with 20 pF, release 46 to 70 us
+after the last detector} 6050 290 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6000 440 0 0 {name=MC
 W=2
 L=0.5
@@ -988,8 +950,6 @@ N 5920 260 5920 200 {lab=clear}
 N 5920 200 5980 200 {lab=clear}
 N 5920 260 5920 440 {lab=clear}
 N 5920 440 5980 440 {lab=clear}
-N 6020 230 6020 270 {lab=tr}
-N 6020 330 6020 380 {lab=timer}
 N 6020 380 6020 410 {lab=timer}
 N 6020 380 6120 380 {lab=timer}
 N 6120 380 6120 410 {lab=timer}
@@ -1167,20 +1127,8 @@ N 6960 640 7260 640 {lab=ltap}
 N 6960 640 6960 560 {lab=ltap}
 N 6960 560 6960 510 {lab=ltap}
 N 6960 510 7000 510 {lab=ltap}
-N 6960 560 6900 560 {lab=ltap}
 N 7260 640 7260 300 {lab=ltap}
 N 7260 300 7220 300 {lab=ltap}
-C {capa.sym} 6900 590 0 0 {name=Cw_ltap
-m=1
-value=20f
-}
-C {lab_pin.sym} 6900 620 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {route across the cell} 6780 650 0 0 0.12 0.12 {}
-C {capa.sym} 7290 380 0 0 {name=Cw_hold
-m=1
-value=5f
-}
-C {lab_pin.sym} 7290 410 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7400 300 0 0 {name=MP6
 W=2
 L=0.5
@@ -1221,12 +1169,6 @@ N 7420 330 7420 360 {lab=rst_n}
 N 7420 360 7420 390 {lab=rst_n}
 N 7420 360 7500 360 {lab=rst_n}
 N 7500 360 7580 360 {lab=rst_n}
-C {capa.sym} 7500 390 0 0 {name=Cw_rst
-m=1
-value=10f
-}
-C {lab_pin.sym} 7500 420 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {route to the reset synchroniser} 7520 430 0 0 0.12 0.12 {}
 C {iopin.sym} 7580 360 0 0 {name=p5 lab=rst_n}
 C {lab_wire.sym} 2640 400 0 0 {name=lw1 sig_type=std_logic lab=atap}
 C {lab_wire.sym} 3380 640 0 0 {name=lw2 sig_type=std_logic lab=ltap}
@@ -1253,3 +1195,17 @@ C {lab_wire.sym} 6580 380 0 0 {name=lw22 sig_type=std_logic lab=timer}
 C {lab_wire.sym} 6780 380 0 0 {name=lw23 sig_type=std_logic lab=late}
 C {lab_wire.sym} 6980 380 0 0 {name=lw24 sig_type=std_logic lab=ready}
 C {lab_wire.sym} 7290 350 0 0 {name=lw25 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 0 90 0 0 {name=l301 sig_type=std_logic lab=ra1[84:0],atap}
+C {lab_pin.sym} 0 130 0 0 {name=l302 sig_type=std_logic lab=atap,ra2[4:0]}
+C {lab_pin.sym} 0 190 0 0 {name=l303 sig_type=std_logic lab=ra2[4:0],ltap}
+C {lab_pin.sym} 0 230 0 0 {name=l304 sig_type=std_logic lab=ltap,ra3[58:0]}
+C {lab_pin.sym} 0 290 0 0 {name=l305 sig_type=std_logic lab=ra3[58:0],hb}
+C {lab_pin.sym} 500 90 0 0 {name=l306 sig_type=std_logic lab=rv1[60:0],rtap}
+C {lab_pin.sym} 500 130 0 0 {name=l307 sig_type=std_logic lab=rtap,rv2[60:0]}
+C {lab_pin.sym} 1000 90 0 0 {name=l308 sig_type=std_logic lab=rd1[18:0],dtap}
+C {lab_pin.sym} 1000 130 0 0 {name=l309 sig_type=std_logic lab=dtap,rd2[53:0]}
+C {lab_pin.sym} 1000 190 0 0 {name=l310 sig_type=std_logic lab=rd2[53:0],hd}
+C {lab_pin.sym} 1000 230 0 0 {name=l311 sig_type=std_logic lab=hd,rdh[7:0]}
+C {lab_pin.sym} 6020 270 0 0 {name=l312 sig_type=std_logic lab=tr,rc[88:0]}
+C {lab_pin.sym} 6020 330 0 0 {name=l313 sig_type=std_logic lab=rc[88:0],timer}
+C {lab_pin.sym} 6020 230 0 0 {name=l314 sig_type=std_logic lab=tr}
