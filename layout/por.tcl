@@ -1,4 +1,4 @@
-# por layout: divider banks on top, one row of devices, timer resistor and caps below, risers on the right
+# por layout: divider banks on top, one row of device islands, timer resistor and caps below
 
 if {[catch {
 
@@ -33,9 +33,8 @@ lappend cells $bank_av $bank_d $bank_rc
 select top cell
 edit
 
-# Band levels, one net a level in each region. The detectors' high-impedance nodes (o1, bl, bv,
-# bd) run between supply bands: next to their own inverter's output, the Miller coupling slowed
-# them enough to widen the avdd hysteresis from 29 to 60 mV.
+# Band levels, one net a level in each region. The detectors' slow nodes (o1, bl, bv, bd) run
+# between supply bands rather than beside their own inverter's output.
 proc levels {y step nets} {
     global level
     foreach net $nets {
@@ -44,7 +43,6 @@ proc levels {y step nets} {
     }
 }
 set y_row 0.0
-array set level {}
 levels 3.5 1.0 {o1 vss bl nb bv pb bd atap rtap m ltap dtap ok_a ok_d ok_l ok_v bad_a bad_d
     clear timer late ready hold}
 array set gate_level [array get level]
@@ -63,10 +61,8 @@ array set low_level [array get level]
 # device row: every strip drops on metal1 to its net's band below the row and every gate rises
 # to its band above, crossing the row's tap ring; contacts on top of the gates only
 proc drop {net x} {
-    global net_level y_row
-    lassign $net_level($net) y0 y1
-    rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y_row
-    land $net $net_level($net) $x
+    global y_row
+    drop_from $net $x $y_row
 }
 
 proc rise {net x top} {
@@ -114,7 +110,9 @@ set ring_top [expr {$y_row + 2.5}]
 set ring_bottom [expr {$y_row - 2.0}]
 
 # Islands of one kind each, a tap ring around every island. Each detector's NMOS and PMOS sit on
-# either side of the gap between two islands, so that its slow node (o1, bl, bv, bd) stays short.
+# either side of the gap between two islands, so that its slow node (o1, bl, bv, bd) stays short:
+# with all NMOS in one group and all PMOS in another, o1 carried about 60 fF, and the comparator's
+# few tens of nA took so long to slew it that the avdd hysteresis grew from 29 to 53 mV at tt.
 proc island {kind supply devices} {
     global cursor ring_top ring_bottom
     set cursor [expr {$cursor + 5.0}]
