@@ -124,18 +124,20 @@ logic:
 flow:
 	SIGNOFF_DIR=build/flow flow/run.sh
 
-# picture of the routed search, from the flow's GDS
-# the drawn amplifier blocks side by side, as placed for the assembly
-amplifier-png: layout
-	$(PYTHON_EXE) layout/amplifier.py build/layout/amplifier.gds doc/amplifier_layout.png \
-	  $(foreach block,fbnet gm_core fcsum outstage cmfb,build/layout/$(block).gds)
+# the drawn blocks side by side, as placed for the assembly: the amplifier's signal path on top,
+# the trim path below
+blocks-png: layout
+	$(PYTHON_EXE) layout/blocks.py build/layout/blocks.gds doc/blocks_layout.png \
+	  $(foreach block,fbnet gm_core fcsum outstage cmfb bias,build/layout/$(block).gds) + \
+	  $(foreach block,dac lshift comparator por,build/layout/$(block).gds)
 
+# picture of the routed search, from the flow's GDS
 search-png: build/flow/orfs/results/sky130hd/search/base/6_final.gds
 	$(PYTHON_EXE) flow/png.py $< doc/search_layout.png
 
 build/flow/orfs/results/sky130hd/search/base/6_final.gds:
 	$(MAKE) flow
 
-.PHONY: all cells rtl layout amplifier-png calib model calib-late-vref calib-supply-step calib-reltol test datasheet crossings clean logic flow search-png level-shifter
+.PHONY: all cells rtl layout blocks-png calib model calib-late-vref calib-supply-step calib-reltol test datasheet crossings clean logic flow search-png level-shifter
 clean:
 	rm -rf build

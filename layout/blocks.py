@@ -1,6 +1,7 @@
-"""Place the drawn amplifier blocks side by side and render them for the documents.
+"""Place the drawn blocks side by side and render them for the documents.
 
-Run with $PYTHON_EXE, which has klayout: amplifier.py OUT.gds OUT.png BLOCK.gds...
+Run with $PYTHON_EXE, which has klayout: blocks.py OUT.gds OUT.png BLOCK.gds... [+ BLOCK.gds...]
+A "+" starts a new row below the ones before it.
 """
 
 import os
@@ -15,12 +16,20 @@ GAP_UM = 20.0
 
 
 def place(blocks, out_gds):
-    """One cell holding each block's tree, left to right in the given order, bottoms aligned."""
+    """One cell holding each block's tree, left to right in the given order, each row's bottoms
+    aligned, and each row below the one before it."""
     plan = db.Layout()
     plan.dbu = 0.001
-    top = plan.create_cell("amplifier_plan")
+    top = plan.create_cell("block_plan")
     x = 0.0
+    row_top = 0.0
+    row_height = 0.0
     for path in blocks:
+        if path == "+":
+            row_top -= row_height + GAP_UM
+            x = 0.0
+            row_height = 0.0
+            continue
         source = db.Layout()
         source.read(path)
         tops = source.top_cells()
@@ -32,15 +41,16 @@ def place(blocks, out_gds):
         box = cell.dbbox()
         if box.empty():
             sys.exit(f"{path}: the top cell is empty")
-        shift = db.DTrans(x - box.left, -box.bottom)
+        shift = db.DTrans(x - box.left, row_top - box.top)
         top.insert(db.DCellInstArray(cell.cell_index(), shift))
         x += box.width() + GAP_UM
+        row_height = max(row_height, box.height())
     plan.write(out_gds)
 
 
 def main(arguments):
     if len(arguments) < 3:
-        sys.exit("usage: amplifier.py OUT.gds OUT.png BLOCK.gds...")
+        sys.exit("usage: blocks.py OUT.gds OUT.png BLOCK.gds... [+ BLOCK.gds...]")
     out_gds, out_png, blocks = arguments[0], arguments[1], arguments[2:]
     place(blocks, out_gds)
     render(out_gds, out_png, 1600, lambda props: props.name.split(".")[0].strip().lower() not in HIDDEN)
