@@ -24,7 +24,7 @@ build/rtl/search.vvp: rtl/search.sv
 # drawn blocks; each Magic run has a working folder of its own, since Magic writes every cell it
 # draws there and the generators' cell names repeat from block to block
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := gm_core fbnet cmfb fcsum outstage
+LAYOUTS := gm_core fbnet cmfb fcsum outstage comparator lshift
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

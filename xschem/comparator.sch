@@ -225,22 +225,9 @@ output common mode 1.2 V} 700 -125 0 0 0.2 0.2 {}
 N 560 -270 560 -200 {lab=pa}
 N 560 -200 560 220 {lab=pa}
 N 560 220 660 220 {lab=pa}
-N 500 -200 560 -200 {lab=pa}
-C {capa.sym} 500 -170 0 0 {name=Cw_pa
-m=1
-value=5f
-}
-C {lab_pin.sym} 500 -140 0 0 {name=l19 sig_type=std_logic lab=vss}
 N 1040 -270 1040 -200 {lab=pb}
 N 1040 -200 1040 220 {lab=pb}
 N 940 220 1040 220 {lab=pb}
-N 1040 -200 1100 -200 {lab=pb}
-C {capa.sym} 1100 -170 0 0 {name=Cw_pb
-m=1
-value=5f
-}
-C {lab_pin.sym} 1100 -140 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {preamp output wiring} 1100 -115 0 0 0.2 0.2 {}
 T {latch, evaluates while clk is low} 920 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 0 0 0 {name=MLE
 W=4
@@ -502,22 +489,9 @@ C {lab_pin.sym} 1060 450 0 0 {name=l49 sig_type=std_logic lab=vss}
 N 260 380 260 480 {lab=xp}
 N 260 480 260 810 {lab=xp}
 N 260 810 280 810 {lab=xp}
-N 200 480 260 480 {lab=xp}
-C {capa.sym} 200 510 0 0 {name=Cw_xp
-m=1
-value=5f
-}
-C {lab_pin.sym} 200 540 0 0 {name=l50 sig_type=std_logic lab=vss}
 N 1340 380 1340 480 {lab=xn}
 N 1340 480 1340 810 {lab=xn}
 N 1320 810 1340 810 {lab=xn}
-N 1340 480 1400 480 {lab=xn}
-C {capa.sym} 1400 510 0 0 {name=Cw_xn
-m=1
-value=5f
-}
-C {lab_pin.sym} 1400 540 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {latch output wiring} 1370 580 0 0 0.2 0.2 {}
 T {latch buffers} 380 630 0 0 0.3 0.3 {}
 T {minimum load on the latch,
 and isolates it from the
@@ -775,7 +749,6 @@ N 900 780 900 840 {lab=q}
 N 900 840 900 870 {lab=q}
 N 740 720 740 840 {lab=q}
 N 740 840 740 900 {lab=q}
-N 740 900 740 970 {lab=q}
 N 860 720 860 820 {lab=qb}
 N 860 820 860 900 {lab=qb}
 N 860 900 860 970 {lab=qb}
@@ -825,18 +798,6 @@ N 1040 810 1020 810 {lab=vss}
 C {lab_pin.sym} 1020 810 0 0 {name=l78 sig_type=std_logic lab=vss}
 N 1040 840 1040 860 {lab=vss}
 C {lab_pin.sym} 1040 860 0 0 {name=l79 sig_type=std_logic lab=vss}
-N 800 970 860 970 {lab=qb}
-C {capa.sym} 740 1000 0 1 {name=Cw_q
-m=1
-value=2f
-}
-C {lab_pin.sym} 740 1030 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {capa.sym} 800 1000 0 0 {name=Cw_qb
-m=1
-value=2f
-}
-C {lab_pin.sym} 800 1030 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {latch nodes} 720 1060 0 0 0.2 0.2 {}
 T {output driver} 960 950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1060 0 0 {name=MOP
 W=2
@@ -880,9 +841,3 @@ N 900 1090 900 1110 {lab=out}
 N 900 1110 900 1130 {lab=out}
 N 900 1110 1000 1110 {lab=out}
 N 1000 1110 1100 1110 {lab=out}
-C {capa.sym} 1000 1140 0 0 {name=Cw_out
-m=1
-value=5f
-}
-C {lab_pin.sym} 1000 1170 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {route to the search} 1060 1150 0 0 0.2 0.2 {}

@@ -252,17 +252,3 @@ N 700 -40 780 -40 {lab=nb}
 N 860 -80 860 -40 {lab=out}
 N 860 -40 860 0 {lab=out}
 N 860 -40 980 -40 {lab=out}
-N 220 -40 220 140 {lab=na}
-C {capa.sym} 220 170 0 1 {name=Cw_na
-m=1
-value=2f
-}
-N 220 200 220 560 {lab=vss}
-N 700 -40 700 140 {lab=nb}
-C {capa.sym} 700 170 0 0 {name=Cw_nb
-m=1
-value=2f
-}
-N 700 200 700 560 {lab=vss}
-T {internal latch node,
-wire load} 715 205 0 0 0.2 0.2 {}
