@@ -28,8 +28,8 @@ Clevel level 0 1n
 Rlevel level 0 1e15
 
 * The amplifier as a source behind its closed-loop output impedance, per side R0 in series with
-* L parallel to Rol. The values are the model's fit at tt (model/blocks.py, fit_output_impedance,
-* as printed in the comparator deck of the model's tt run with the five amplifier blocks drawn).
+* L parallel to Rol. The values are fit_output_impedance's (model/blocks.py) at tt with the five
+* amplifier blocks extracted, as written into the comparator deck of the model's run (make model).
 Vcm cm 0 {vref_v/2}
 Esp srcp cm level 0 0.5
 Esn srcn cm level 0 -0.5

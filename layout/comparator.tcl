@@ -243,8 +243,6 @@ set top [build_row latch_p $y_p $units [list [list strap avdd $well_x1] [list st
 nwell_ring $well_x0 $row_low(latch_p) $well_x1 $top
 nwell_ring $dvdd_x0 $row_low(latch_p) $dvdd_x1 $top
 
-puts "latch rows up to $top"
-
 # Two rows of the input quad, D A B B A D over D B A A B D, so that both sides share the centroid
 # in x and y; the load bank left of the channel lands its ends on the lower row's bands.
 set bank_x -80.0
