@@ -28,20 +28,23 @@ select top cell
 edit
 
 # Every row has its source and drain bands below the devices and its gate bands above, so the rows
-# stack without crossing. Bands are packed into slots, and a net that leaves its row lands on a
-# metal3 riser in a channel at either side. The latch's nets have their risers mirrored about the
-# centre line, so that both halves see the same wiring.
-set band_pitch 1.0
+# stack without crossing. A net that leaves its row lands on a metal3 riser in a channel at either
+# side. Each of the two halves' nets has a riser in both channels, so that its bands span the same
+# length as its partner's, and the slots of each row read the same from either end once p and n
+# are exchanged, with the clock and the latch's tail on the centre slot. A first cut with one riser
+# a net and packed slots read 1.3 mV of offset at tt, nominal, mostly from the clock's coupling
+# into one latch node.
+set band_pitch 1.5
 set slot_gap 1.5
 
-set left_nets  {pa xp lp xpb set qb vss en enb dvdd inp}
-set right_nets {pb xn lq xnb rst q avdd clk bias tail out inn}
+set left_nets  {pa pb xp xn lp lq xpb xnb set rst q qb vss en enb dvdd inp}
+set right_nets {pb pa xn xp lq lp xnb xpb rst set qb q avdd clk bias tail out inn}
 set channel_x 44.0
 set column_pitch 2.2
 foreach sign {-1 1} nets [list $left_nets $right_nets] {
     set i 0
     foreach net $nets {
-        set column($net) [expr {$sign * ($channel_x + $i * $column_pitch)}]
+        lappend column($net) [expr {$sign * ($channel_x + $i * $column_pitch)}]
         incr i
     }
 }
@@ -52,9 +55,10 @@ proc pad_offsets {kind} {
 }
 
 # A row: each unit is {cell kind x w l strips gate}, gate {up NET} or {tie K}; extras are
-# {sd NET X} landings of other cells and {strap NET X} ring ties. Returns the row's top.
-proc build_row {name y_start units extras} {
-    global band_pitch slot_gap column slot_y row_bottom straps_done
+# {sd NET X} landings of other cells and {strap NET X} ties of the row's ring, which closes round
+# the devices alone so that every diffusion lies near a tap. Returns the row's top.
+proc build_row {name y_start units extras {orders {}}} {
+    global band_pitch slot_gap column slot_y row_bottom
     array unset want
     set device_top 0.0
     foreach unit $units {
@@ -83,14 +87,24 @@ proc build_row {name y_start units extras} {
             set net [lindex [split $key ,] 1]
             set xs $want($key)
             if {[info exists column($net)]} {
-                lappend xs $column($net)
+                lappend xs {*}$column($net)
             }
             set xs [lsort -real $xs]
             lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
         }
+        # nets named in the row's order take the first slots, "-" leaving one empty
         set ends {}
+        set order [dict get [dict merge {sd {} gate {}} $orders] $side]
+        foreach net $order {
+            lappend ends 1e9
+            set slot_of($side,$net) [expr {[llength $ends] - 1}]
+        }
         foreach span [lsort -real -index 1 $spans] {
             lassign $span net x0 x1
+            if {[info exists slot_of($side,$net)]} {
+                set reach($side,$net) [list $x0 $x1]
+                continue
+            }
             set slot -1
             for {set i 0} {$i < [llength $ends]} {incr i} {
                 if {[lindex $ends $i] + $slot_gap < $x0} {
@@ -113,7 +127,7 @@ proc build_row {name y_start units extras} {
     set y_bottom [expr {$y_start + 0.6 + $slots(sd) * $band_pitch + 0.8}]
     set row_bottom($name) $y_bottom
     set gate_base [expr {$y_bottom + $device_top + 1.2}]
-    foreach key [array names slot_of] {
+    foreach key [array names reach] {
         lassign [split $key ,] side net
         if {$side eq "sd"} {
             set yc [expr {$y_bottom - 0.8 - $slot_of($key) * $band_pitch - 0.25}]
@@ -162,21 +176,26 @@ proc build_row {name y_start units extras} {
         rect metal2 [expr {$x0 - 0.45}] $b0 [expr {$x1 + 0.45}] $b1
         set net [lindex [split $key ,] 1]
         if {[info exists column($net)]} {
-            set xc $column($net)
-            via2 [expr {$xc - 0.4}] [expr {$b0 + 0.05}] [expr {$xc + 0.4}] [expr {$b1 - 0.05}]
             global column_span
-            lappend column_span($net) $b0 $b1
+            foreach xc $column($net) {
+                via2 [expr {$xc - 0.4}] [expr {$b0 + 0.05}] [expr {$xc + 0.4}] [expr {$b1 - 0.05}]
+                lappend column_span($net,$xc) $b0 $b1
+            }
         }
     }
 
-    # ring ties
+    # ring ties, up from the band to the ring's lower edge
+    global ring_low ring_high
+    set ring_low($name) [expr {$y_bottom - 1.2}]
+    set ring_high($name) [expr {$y_bottom + $device_top + 1.2}]
     foreach extra $extras {
         lassign $extra how net x
         if {$how ne "strap"} {
             continue
         }
         lassign $band(sd,$net) b0 b1
-        mcon [expr {$x - 0.085}] [expr {$b0 + 0.1}] [expr {$x + 0.085}] [expr {$b1 - 0.1}]
+        rect metal1 [expr {$x - 0.145}] $b0 [expr {$x + 0.145}] [expr {$ring_low($name) + 0.2}]
+        mcon [expr {$x - 0.085}] [expr {$ring_low($name) - 0.085}] [expr {$x + 0.085}] [expr {$ring_low($name) + 0.085}]
         via1 [expr {$x - 0.13}] [expr {$b0 + 0.1}] [expr {$x + 0.13}] [expr {$b1 - 0.1}]
     }
 
@@ -205,8 +224,12 @@ foreach {cell x left right} {
     lappend units [list [set $cell] n $x $w 0.5 [list $d $s] [list up $g]]
 }
 set ring_n 21.5
-set top [build_row latch_n 0.0 $units [list [list strap vss [expr {-$ring_n}]] [list strap vss $ring_n]]]
-ptap_ring [expr {-$ring_n}] $row_low(latch_n) $ring_n $top
+set orders {
+    sd {qb set xpb lp xp vss xn lq xnb rst q enb out}
+    gate {q set xpb xp clk xn xnb rst qb en}
+}
+set top [build_row latch_n 0.0 $units [list [list strap vss [expr {-$ring_n}]] [list strap vss $ring_n]] $orders]
+ptap_ring [expr {-$ring_n}] $ring_low(latch_n) $ring_n $ring_high(latch_n)
 
 # latch PMOS about the clocked tail, enables and the preamp's bias on the left and right; the SR
 # latch's PMOS on dvdd in a well of their own at the left end
@@ -239,9 +262,13 @@ set well_x1 32.0
 set dvdd_x0 -41.5
 set dvdd_x1 -31.5
 set y_p [expr {$top + 3.0}]
-set top [build_row latch_p $y_p $units [list [list strap avdd $well_x1] [list strap dvdd $dvdd_x0]]]
-nwell_ring $well_x0 $row_low(latch_p) $well_x1 $top
-nwell_ring $dvdd_x0 $row_low(latch_p) $dvdd_x1 $top
+set orders {
+    sd {avdd sb set xpb lp xp lt xn lq xnb rst st le bias tail dvdd q qb out enb}
+    gate {bias enb xpb pa xp clk xn pb xnb en q qb}
+}
+set top [build_row latch_p $y_p $units [list [list strap avdd $well_x1] [list strap dvdd $dvdd_x0]] $orders]
+nwell_ring $well_x0 $ring_low(latch_p) $well_x1 $ring_high(latch_p)
+nwell_ring $dvdd_x0 $ring_low(latch_p) $dvdd_x1 $ring_high(latch_p)
 
 # Two rows of the input quad, D A B B A D over D B A A B D, so that both sides share the centroid
 # in x and y; the load bank left of the channel lands its ends on the lower row's bands.
@@ -271,8 +298,9 @@ foreach name {input_low input_high} order {{D A B B A D} {D B A A B D}} {
         lappend extras [list sd vss [expr {$bank_x - $guard_x}]] [list sd vss [expr {$bank_x + $guard_x}]]
     }
     set y_row [expr {$top + 3.0}]
-    set top [build_row $name $y_row $units $extras]
-    nwell_ring [expr {-$quad_ring}] $row_low($name) $quad_ring $top
+    set orders [dict create sd [expr {$name eq "input_low" ? {avdd pa tail pb vss} : {avdd pa tail pb}}] gate {inp inn}]
+    set top [build_row $name $y_row $units $extras $orders]
+    nwell_ring [expr {-$quad_ring}] $ring_low($name) $quad_ring $ring_high($name)
 }
 
 # load bank: bars 1 to 12 are A B B A A B B A A B B A, a dummy at each end. Each resistor's bars
@@ -331,9 +359,9 @@ foreach side {1 -1} {
 }
 
 # risers
-foreach net [array names column_span] {
-    set ys [lsort -real $column_span($net)]
-    set xc $column($net)
+foreach key [array names column_span] {
+    lassign [split $key ,] net xc
+    set ys [lsort -real $column_span($key)]
     rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
     set riser_low($net) [lindex $ys 0]
     set riser_high($net) [lindex $ys end]
@@ -352,7 +380,7 @@ foreach net {avdd dvdd vss inp inn clk en bias out} {
 # the preamp's outputs keep their names in the extracted netlist, for the model's probes
 foreach net {pa pb} {
     lassign $slot_y(input_low,sd,$net) b0 b1
-    set xc $column($net)
+    set xc [lindex $column($net) 0]
     area [expr {$xc - 0.3}] $b0 [expr {$xc + 0.3}] $b1
     label $net c metal2
 }
