@@ -199,10 +199,7 @@ proc build_row {name y_start units extras {orders {}}} {
         via1 [expr {$x - 0.13}] [expr {$b0 + 0.1}] [expr {$x + 0.13}] [expr {$b1 - 0.1}]
     }
 
-    global row_low row_high
-    set row_low($name) [expr {$y_start + 0.3}]
-    set row_high($name) [expr {$gate_base + $slots(gate) * $band_pitch + 0.3}]
-    return $row_high($name)
+    return [expr {$gate_base + $slots(gate) * $band_pitch + 0.3}]
 }
 
 # latch and buffer NMOS, mirrored about x = 0; sources outside, drains inside

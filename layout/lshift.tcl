@@ -17,10 +17,10 @@ set input_p [device sky130_fd_pr__pfet_01v8 \
 select top cell
 edit
 
-# Rows as in the comparator's script: source and drain bands below the devices, gate bands above,
-# nets that leave their row on metal3 risers at the right. The supplies' bands run across the whole
-# cell, so that shifters abutted side by side share them; the assembly cuts vo and the n-wells
-# between its two groups.
+# Source and drain bands below the devices and gate bands above, nets that leave their row on
+# metal3 risers at the right, as the comparator's script builds its rows. The supplies' bands run
+# across the whole cell, so that shifters abutted side by side share them. Every well closes inside
+# the cell, so the assembly only cuts the vo band between its two groups.
 set band_pitch 1.0
 set slot_gap 1.5
 set cell_x0 -4.0
@@ -39,7 +39,7 @@ proc pad_offsets {kind} {
 # A row: each unit is {cell kind x w l strips gate}, gate {up NET} or {tie K}; extras are
 # {sd NET X} landings of other cells and {strap NET X} ring ties. Returns the row's top.
 proc build_row {name y_start units extras} {
-    global band_pitch slot_gap column slot_y row_bottom straps_done
+    global band_pitch slot_gap column slot_y row_bottom
     array unset want
     set device_top 0.0
     foreach unit $units {
