@@ -264,10 +264,11 @@ compares it with a calibration on transistors at the same corner (the agreement 
 Layout
 ------
 
-The whole signal path of the amplifier is drawn, each block by a short Magic script in ``layout/``
-with the kit's device generators, and every figure above simulates those five blocks as extracted
-(capacitance only). The bias, the DAC, the comparator, the level shifters and the por are still
-simulated from their schematics.
+Every analog block is drawn, each by a short Magic script in ``layout/`` with the kit's device
+generators, and every figure above simulates the ten blocks as extracted (capacitance only). The
+search runs in every simulation as its RTL, in Icarus behind the kit's output buffers. Each
+block's schematic gives its devices finger by finger and bar by bar as the layout draws them, so
+schematic and extracted figures differ by wiring alone.
 
 ============ =============================================================================================
 block        matching in the layout
@@ -282,15 +283,27 @@ cmfb         the sense network and the vcm divider symmetric about the centre li
              ordered M1 M2 M2 M1 between dummies
 fbnet        59 unit resistors in one row with a dummy at each end, R2p and R2n four units each,
              interleaved so that R1, R2p and R2n share one centroid (the script checks it)
+bias         every PMOS mirror unit in one interleaved row with dummies, the NMOS units likewise,
+             RB beside MN2
+dac          548 unit resistors in one row with a dummy at each end, each thermometer leg in two
+             groups of eight mirrored about the centre so that all 30 legs share the array's centroid
+             (the script checks it), each leg's switches under it
+comparator   the input pair as a common-centroid quad with dummies, the load bars interleaved, the
+             latch and its wiring mirrored about the centre line
+lshift       the dvdd inverter, the avdd load and the output inverters each in an n-well of its own
+por          the avdd and vref dividers as one interleaved bank with dummies (the script checks the
+             centroids), the detector pair A B B A between dummies
 ============ =============================================================================================
 
 Each block is DRC clean in the kit's KLayout deck and in Magic and matched by LVS, and each has a
-configuration of its own: fbnet's gain ratio within ±0.2 % over four mismatch samples, and for the
-other three the loop's phase margins with that block extracted. The picture shows them as placed
-for the assembly, from left to right fbnet, gm_core, fcsum, outstage and cmfb (``make
-amplifier-png``).
+configuration of its own with one row that only its layout moves: gm_core's noise, fbnet's gain
+ratio, the loop's phase margins with fcsum, outstage or cmfb extracted, the bias's start-up, the
+DAC's DNL, the comparator's threshold, the level shifter's delay and the por's avdd trip. The picture
+shows them as placed for the assembly, fbnet, gm_core, fcsum, outstage, cmfb and bias above, the DAC,
+the level shifter, the comparator and the por below (``make blocks-png``). The wiring between the
+blocks is not drawn yet.
 
-.. image:: amplifier_layout.png
+.. image:: blocks_layout.png
 
 The search is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd.
 

@@ -471,3 +471,106 @@ Included parts signed off as configurations
 run with the shared corners (``analog.toml``) and layout keys (``drawn.toml``) ran them as
 configurations of their own: ERROR for the layout keys, which name no kind, and FAIL for the corners,
 which have no rows. The Makefile now leaves out both parts by name.
+
+Schematics with one wide device where the layout draws fingers
+--------------------------------------------------------------
+
+Once the amplifier was drawn, its extracted netlist drew 2 to 5 uA more than its schematic, although
+a capacitance-only extraction moves no DC current. The schematics held one device where the layouts
+draw fingers (outstage's limiters as one 140 um PMOS, drawn as ten 14 um fingers) and one long
+resistor where they draw bars in series (each of fcsum's 200 k units as one 423.5 um resistor, drawn
+as seven 60.5 um bars). The kit's MOS models are not linear in width, and each resistor bar carries
+its own head resistance and end length. Every drawn block's schematic now gives its devices as the
+layout draws them: a vector instance of fingers, and a vector instance of bars chained through bus
+labels. Netgen still matches each new schematic with the old one, since it merges parallel fingers
+and series bars, so only the simulation changed. The document "Recorded runs" compares the two
+columns again.
+
+A model fault that the drawn DAC could not carry
+------------------------------------------------
+
+The model fault used to join leg 7's switch to its string four units up. In the drawn DAC a leg is a
+chain of 16 units whose free end at unit 12 lies on the heads across the row from the switches, so
+the slip would have needed a wire across the whole array. The fault now takes the slip to the other
+end: unit 12's upper head goes to fbp and the last four units hang from fbp. The leg is still 12
+units of 16, LVS matches, and the model reads 538 uV at tt (DNL 10.5 LSB).
+
+A DAC bench check that passed on a missing vector
+-------------------------------------------------
+
+The first DNL bench set the code weights by a slice assignment that ngspice refused, and the sign
+check after it tested a vector that did not exist, which an ``if`` takes as false without a word.
+Every checked figure is now preset to a failing value and the weights are set one element at a time,
+so a refused assignment fails the run.
+
+DNL read before the taps settled
+--------------------------------
+
+Read 2.5 us after each control step, the DNL bench gave 0.073 LSB at tt where the settled value is
+0.070. The taps settle with a time constant of about 0.4 us into fbnet and Gm2's gates, so each
+level is now read 4.5 us into its 5 us slot.
+
+Latch-up distance in the bias's NMOS row
+----------------------------------------
+
+The middles of the bias's 40 um NMOS fingers were 21 um from the row's tap ring, past the 15 um of
+rule LU.2. Contacted tap strips now stand between the units, at a pitch of 10.6 um in place of 9.6,
+and stop 0.5 um short of the ring so that their local interconnect keeps its space. A bare tap
+diffusion without contacts did not count as a tap in Magic's check.
+
+Por trips moved by the detector's output load
+---------------------------------------------
+
+The first drawn por put every NMOS in one island and every PMOS in another, which left about 60 fF on
+the avdd detector's output o1. Near the trip the detector drives that node with tens of nA, so it
+slewed late, and at tt the avdd hysteresis grew from 29 to 53 mV and the dvdd hysteresis from 52 to
+80 mV. With the extracted capacitors taken out the trips came back to the schematic's, which showed
+the cause. Shorter risers and reordered bands moved the rising trip by only 9 mV. Each detector's NMOS
+and PMOS now sit side by side, o1 carries 16.5 fF, and the trips at tt are 2.890 V rising and 2.854 V
+falling against the schematic's 2.886 and 2.857 V.
+
+MIM spacing at the por's timer
+------------------------------
+
+The timer's metal3 tab sat 0.7 um from a capacitor, under the 1.34 um that Magic asks and the 1.2 um
+of KLayout's deck. The four caps moved down 1.5 um.
+
+Por current at the fast cold crossing
+-------------------------------------
+
+At ff, -40 C and 3.6 V the por drew 2.16 uA against the project's 2 uA (the crossings' record). The
+current went to the divider (0.70 uA), the four-PMOS reference chain (0.68 uA) and the branches
+mirrored from it (about 0.75 uA). Six PMOS in the chain gave 1.69 uA, but the weaker pull-ups moved
+the dvdd trip by -44 mV and the vref trip by -98 mV. Widening the three pull-ups from 0.5 to 0.75 um
+with the longer chain gives 1.75 uA as extracted, with every trip within 10 mV of before.
+
+Offset from the comparator's asymmetric wiring
+----------------------------------------------
+
+The first comparator layout packed one riser for each net and its wires into rows as they came,
+which gave 1.31 mV of systematic offset at tt. The clock coupled 0.97 fF into one latch node and
+3.74 fF into the other, and other nets were unbalanced likewise. Each half's nets now rise in both
+channels and every row's wiring mirrors about the clock and the latch tail. The offset at tt is
+-0.09 mV and the worst of four samples fell from 2.29 to 1.91 mV. The latch nodes carry about 85 fF
+each in place of 40.
+
+Latch-up distance after the comparator's rows grew
+--------------------------------------------------
+
+The symmetric wiring made the comparator's rows taller, and with tap rings around the wiring bands
+some diffusion lay more than 15 um from a tap (LU.2, LU.3). The rings now close around the devices
+alone and are tied up from their bands.
+
+N-well spacing in the level shifter
+-----------------------------------
+
+The level shifter's avdd and vo n-wells were 1.67 um apart, under the 2.0 um of rule nwell.8. The vo
+well moved out by 0.5 um.
+
+A comparison that ngspice took as a redirection
+-----------------------------------------------
+
+In the first threshold bench, ``let decided[k] = out_level > half_dvdd`` wrote a file named
+half_dvdd and stored the level, since ``>`` redirects the output of a control command. The bench
+uses ``gt``, and every condition joined with ``&`` or ``|`` in an ``if`` is in parentheses, without
+which only the first term was tested.

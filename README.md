@@ -135,26 +135,36 @@ comes closest at 47.9 nV/√Hz).
 
 ## Layout
 
-The amplifier's signal path is drawn: gm_core, fcsum, outstage, cmfb and fbnet, each by a short
-Magic script in `layout/` with the kit's device generators and a few procs shared in
-`layout/common.tcl`. Each block is built in a working folder of its own, is DRC clean in the KLayout
-deck and in Magic, is matched by LVS and has a configuration of its own in `signoff/` (gm_core's
-noise row, fbnet's gain ratio over four mismatch samples, and the loop's phase margins with fcsum,
-outstage or cmfb extracted). Their layout keys are in `signoff/drawn.toml`, which both the sign-off
-and the crossings include, so every figure of the amplifier is one of the extracted blocks.
+Every block of the IP is drawn: the amplifier's signal path (gm_core, fcsum, outstage, cmfb and
+fbnet), its bias, and the trim path (the DAC, the comparator, the level shifter and the por). Each is
+a short Magic script in `layout/` with the kit's device generators and a few procs shared in
+`layout/common.tcl`, built in a working folder of its own. Each is DRC clean in the KLayout deck and
+in Magic, is matched by LVS, and has a configuration of its own in `signoff/` with one row that only
+its layout moves (table below). Their layout keys are in `signoff/drawn.toml`, which both the
+sign-off and the crossings include, so every figure of sirtrim is one of the extracted blocks.
 
-| block | matching | size |
-|---|---|---|
-| gm_core | both pairs as unit fingers in four n-wells ordered t1 t2 t2 t1 with dummies, degeneration resistors ordered 1p 1n 2p 2n 2n 2p 1n 1p, tails mirrored | 309.7 × 115.0 µm |
-| fcsum | halves mirrored about the centre line, the 20 sinks in one row ordered P N N P N P P N N P from each end, the top sources and their resistors centred | 309.1 × 133.7 µm |
-| outstage | mirror-image halves, each Miller capacitor and zero resistor on the centre line beside its driver, the sink units of both sides in one row with dummies | 142.6 × 50.5 µm |
-| cmfb | sense network and vcm divider symmetric about the centre line, error pair M1 M2 M2 M1 | 136.9 × 160.1 µm |
-| fbnet | 59 unit resistors in one row, dummies at the ends, R1, R2p and R2n on one centroid (checked by the script) | 70.1 × 441.5 µm |
+Each schematic gives its devices as the layout draws them, finger by finger and bar by bar (a
+vector instance of 14 um fingers rather than one 140 um device), since the kit's models are not
+linear in width and each resistor bar has its own head resistance.
 
-The sizes are the bounding boxes of the GDS that `make layout` builds. `make amplifier-png` places
-the five side by side, as for the assembly, and draws the picture below.
+| block | matching | row alone (extracted) | size |
+|---|---|---|---|
+| gm_core | both pairs as unit fingers in four n-wells ordered t1 t2 t2 t1 with dummies, degeneration resistors ordered 1p 1n 2p 2n 2n 2p 1n 1p, tails mirrored | noise with fcsum as load (locked) | 309.7 × 115.0 µm |
+| fcsum | halves mirrored about the centre line, the 20 sinks in one row ordered P N N P N P P N N P from each end, the top sources and their resistors centred | loop margins | 309.1 × 133.7 µm |
+| outstage | mirror-image halves, each Miller capacitor and zero resistor on the centre line beside its driver, the sink units of both sides in one row with dummies | loop margins | 142.6 × 50.5 µm |
+| cmfb | sense network and vcm divider symmetric about the centre line, error pair M1 M2 M2 M1 | loop margins | 136.9 × 160.1 µm |
+| fbnet | 59 unit resistors in one row, dummies at the ends, R1, R2p and R2n on one centroid (checked by the script) | gain ratio, four samples | 70.1 × 441.5 µm |
+| bias | every PMOS mirror unit (core and outputs) in one interleaved row with dummies, the NMOS units likewise with tap strips between them, RB beside MN2 | start-up within 40 µs | 397.6 × 265.8 µm |
+| dac | 548 units and two dummies in one row, each thermometer leg as two groups of eight mirrored about the centre (all 30 legs on the array's centroid, checked by the script), binary and termination units of the two ladders mirrored about the centre, each leg's switches under it | DNL, four samples | 645.1 × 497.0 µm |
+| comparator | input quad D A B B A D over D B A A B D, load bars A B B A in one bank with dummies, latch rows and their wiring mirrored about the clock and the latch tail | threshold, four samples | 171.0 × 230.7 µm |
+| lshift | the dvdd inverter, the avdd load and the vo inverters each in an n-well of its own, supplies across the cell for abutment in two groups | delay | 41.0 × 36.3 µm |
+| por | the avdd and vref dividers as one bank of 281 bars, each resistor in two halves mirrored about the centre (checked by the script), the detector pair A B B A between dummies | avdd trip, four samples | 426.1 × 227.9 µm |
 
-![the drawn amplifier](doc/amplifier_layout.png)
+The sizes are the bounding boxes of the GDS that `make layout` builds. `make blocks-png` places the
+ten blocks side by side, the signal path and bias above the trim path, and draws the picture below.
+The wiring between the blocks is not drawn yet.
+
+![the drawn blocks](doc/blocks_layout.png)
 
 ## Tools
 
@@ -196,7 +206,7 @@ some cases feed a broken input that the bench must refuse.
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
 `make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
 recorded runs, `make logic`, `make flow` and `make search-png` run the search's benches by hand,
-and `make amplifier-png` draws the picture of the drawn blocks.
+and `make blocks-png` draws the picture of the drawn blocks.
 On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 24.7 min on 8
 cores (the run "drawn-amplifier"), within the specification's 30 minutes. Before the four blocks
 were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
@@ -207,7 +217,7 @@ were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
 |---|---|
 | `xschem/` | leaf cells, one a schematic, with their symbols, and the top-level symbol `sirtrim.sym` |
 | `spice/` | compositions: `cfia.spice`, `sirtrim_core.spice`, `sirtrim.spice` |
-| `layout/` | the Magic scripts of the five drawn blocks and their shared procs, and the scripts for their picture |
+| `layout/` | the Magic scripts of the ten drawn blocks and their shared procs, and the scripts for their picture |
 | `rtl/` | the calibration search in SystemVerilog |
 | `tb/` | the search's self-checking testbench and reset test |
 | `flow/` | the search's OpenROAD flow: configuration, constraints, report reader, picture script |
