@@ -109,6 +109,11 @@ proc mim_cap {cell w l} {
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
 }
 
+# gate pad edges past the diffusion, near and far
+proc pad_offsets {kind} {
+    return [expr {$kind eq "n" ? {0.16 0.39} : {0.205 0.435}}]
+}
+
 # Each strip lands on its net's band ("-" for none). Gate actions: "tie K" joins strip K to the
 # top pad of the finger beside it, "up NET" and "down NET" take every finger's pad to its gate band.
 proc mos_unit {cell kind x y w l nf strips gates} {
@@ -121,11 +126,7 @@ proc mos_unit {cell kind x y w l nf strips gates} {
             land $net $row_band($net) [expr {$x + ($k - $nf / 2.0) * $pitch}]
         }
     }
-    if {$kind eq "n"} {
-        lassign {0.16 0.39} pad_in pad_out
-    } else {
-        lassign {0.205 0.435} pad_in pad_out
-    }
+    lassign [pad_offsets $kind] pad_in pad_out
     set top [expr {$y + $w / 2.0}]
     set bottom [expr {$y - $w / 2.0}]
     foreach {how target} $gates {
@@ -147,6 +148,163 @@ proc mos_unit {cell kind x y w l nf strips gates} {
                 rect metal1 [expr {$xc - 0.2}] $b0 [expr {$xc + 0.2}] [expr {$bottom - $pad_in}]
             }
             land $target $gate_band($target) $xc
+        }
+    }
+}
+
+# a row of units {cell kind x w l strips gate}, with landings and ring ties in extras
+proc build_row {name y_start units extras {orders {}}} {
+    global band_pitch slot_gap column slot_y row_bottom column_span ring_low ring_high
+    array unset want
+    set device_top 0.0
+    foreach unit $units {
+        lassign $unit cell kind x w l strips gate
+        set pitch [expr {$l + 0.29}]
+        foreach net $strips k {0 1} {
+            if {$net ne "-"} {
+                lappend want(sd,$net) [expr {$x + ($k - 0.5) * $pitch}]
+            }
+        }
+        lassign $gate how target
+        if {$how eq "up"} {
+            lappend want(gate,$target) $x
+        }
+        set device_top [expr {max($device_top, $w)}]
+    }
+    foreach extra $extras {
+        lassign $extra how net x
+        lappend want(sd,$net) $x
+    }
+
+    # greedy slot packing, columns included in each band's reach
+    foreach side {sd gate} {
+        set spans {}
+        foreach key [array names want $side,*] {
+            set net [lindex [split $key ,] 1]
+            set xs $want($key)
+            if {[info exists column($net)]} {
+                lappend xs {*}$column($net)
+            }
+            set xs [lsort -real $xs]
+            lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+        }
+        # nets named in the row's order take the first slots, "-" leaving one empty
+        set ends {}
+        set order [dict get [dict merge {sd {} gate {}} $orders] $side]
+        foreach net $order {
+            lappend ends 1e9
+            set slot_of($side,$net) [expr {[llength $ends] - 1}]
+        }
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net x0 x1
+            if {[info exists slot_of($side,$net)]} {
+                set reach($side,$net) [list $x0 $x1]
+                continue
+            }
+            set slot -1
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + $slot_gap < $x0} {
+                    set slot $i
+                    break
+                }
+            }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $x1
+            } else {
+                lset ends $slot $x1
+            }
+            set slot_of($side,$net) $slot
+            set reach($side,$net) [list $x0 $x1]
+        }
+        set slots($side) [llength $ends]
+    }
+
+    set y_bottom [expr {$y_start + 0.6 + $slots(sd) * $band_pitch + 0.8}]
+    set row_bottom($name) $y_bottom
+    set gate_base [expr {$y_bottom + $device_top + 1.2}]
+    foreach key [array names reach] {
+        lassign [split $key ,] side net
+        if {$side eq "sd"} {
+            set yc [expr {$y_bottom - 0.8 - $slot_of($key) * $band_pitch - 0.25}]
+        } else {
+            set yc [expr {$gate_base + $slot_of($key) * $band_pitch + 0.25}]
+        }
+        set band($key) [list [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
+        set slot_y($name,$side,$net) $band($key)
+    }
+
+    # devices, drain and source stubs down, gate stubs up
+    foreach unit $units {
+        lassign $unit cell kind x w l strips gate
+        place $cell $x [expr {$y_bottom + $w / 2.0}]
+        set pitch [expr {$l + 0.29}]
+        lassign [pad_offsets $kind] pad_in pad_out
+        set top [expr {$y_bottom + $w}]
+        foreach net $strips k {0 1} {
+            if {$net eq "-"} {
+                continue
+            }
+            set sx [expr {$x + ($k - 0.5) * $pitch}]
+            lassign $band(sd,$net) b0 b1
+            rect metal1 [expr {$sx - 0.145}] $b0 [expr {$sx + 0.145}] [expr {$y_bottom + $w / 2.0}]
+            via1 [expr {$sx - 0.13}] [expr {$b0 + 0.1}] [expr {$sx + 0.13}] [expr {$b1 - 0.1}]
+        }
+        lassign $gate how target
+        if {$how eq "tie"} {
+            set sx [expr {$x + ($target - 0.5) * $pitch}]
+            if {$target == 0} {
+                rect metal1 [expr {$sx - 0.115}] $y_bottom [expr {$sx + 0.3}] [expr {$top + $pad_out}]
+            } else {
+                rect metal1 [expr {$sx - 0.3}] $y_bottom [expr {$sx + 0.115}] [expr {$top + $pad_out}]
+            }
+        } else {
+            lassign $band(gate,$target) b0 b1
+            rect metal1 [expr {$x - 0.2}] [expr {$top + $pad_in}] [expr {$x + 0.2}] $b1
+            via1 [expr {$x - 0.13}] [expr {$b0 + 0.1}] [expr {$x + 0.13}] [expr {$b1 - 0.1}]
+        }
+    }
+
+    # bands, with a via2 where a column crosses
+    foreach key [array names band] {
+        lassign $band($key) b0 b1
+        lassign $reach($key) x0 x1
+        rect metal2 [expr {$x0 - 0.45}] $b0 [expr {$x1 + 0.45}] $b1
+        set net [lindex [split $key ,] 1]
+        if {[info exists column($net)]} {
+            foreach xc $column($net) {
+                via2 [expr {$xc - 0.4}] [expr {$b0 + 0.05}] [expr {$xc + 0.4}] [expr {$b1 - 0.05}]
+                lappend column_span($net,$xc) $b0 $b1
+            }
+        }
+    }
+
+    # ring ties, up from the band to the ring's lower edge
+    set ring_low($name) [expr {$y_bottom - 1.2}]
+    set ring_high($name) [expr {$y_bottom + $device_top + 1.2}]
+    foreach extra $extras {
+        lassign $extra how net x
+        if {$how ne "strap"} {
+            continue
+        }
+        lassign $band(sd,$net) b0 b1
+        rect metal1 [expr {$x - 0.145}] $b0 [expr {$x + 0.145}] [expr {$ring_low($name) + 0.2}]
+        mcon [expr {$x - 0.085}] [expr {$ring_low($name) - 0.085}] [expr {$x + 0.085}] [expr {$ring_low($name) + 0.085}]
+        via1 [expr {$x - 0.13}] [expr {$b0 + 0.1}] [expr {$x + 0.13}] [expr {$b1 - 0.1}]
+    }
+
+    return [expr {$gate_base + $slots(gate) * $band_pitch + 0.3}]
+}
+
+# metal3 risers over every band a column meets
+proc draw_risers {nets} {
+    global column column_span column_bottom column_top
+    foreach net $nets {
+        foreach xc $column($net) {
+            set ys [lsort -real $column_span($net,$xc)]
+            rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
+            set column_bottom($net) [lindex $ys 0]
+            set column_top($net) [lindex $ys end]
         }
     }
 }
