@@ -185,24 +185,7 @@ foreach net $channel_nets {
     set column($net) [expr {$channel_x + 2.2 * $i}]
     incr i
 }
-foreach key [array names bands] {
-    lassign $key net y0 y1
-    lassign $bands($key) x0 x1
-    if {[info exists column($net)]} {
-        set xc $column($net)
-        set x0 [expr {min($x0, $xc)}]
-        set x1 [expr {max($x1, $xc)}]
-        via2 [expr {$xc - 0.4}] [expr {$y0 + 0.05}] [expr {$xc + 0.4}] [expr {$y1 - 0.05}]
-        lappend column_span($net) $y0 $y1
-    }
-    rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
-}
-foreach net $channel_nets {
-    set ys [lsort -real $column_span($net)]
-    set xc $column($net)
-    rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
-    set column_bottom($net) [lindex $ys 0]
-}
+draw_bands $channel_nets
 
 # ports, in the schematic's order, and the name of the node the start-up bench probes
 foreach net {avdd vss i_gm i_fc i_out i_cm i_cmp} {

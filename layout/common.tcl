@@ -296,6 +296,25 @@ proc build_row {name y_start units extras {orders {}}} {
     return [expr {$gate_base + $slots(gate) * $band_pitch + 0.3}]
 }
 
+# noted metal2 bands, a via2 at each column of their net, then the risers of nets
+proc draw_bands {{nets {}}} {
+    global bands column column_span
+    foreach key [array names bands] {
+        lassign $key net y0 y1
+        lassign $bands($key) x0 x1
+        if {[info exists column($net)]} {
+            foreach xc $column($net) {
+                set x0 [expr {min($x0, $xc)}]
+                set x1 [expr {max($x1, $xc)}]
+                via2 [expr {$xc - 0.4}] [expr {$y0 + 0.05}] [expr {$xc + 0.4}] [expr {$y1 - 0.05}]
+                lappend column_span($net,$xc) $y0 $y1
+            }
+        }
+        rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
+    }
+    draw_risers $nets
+}
+
 # metal3 risers over every band a column meets
 proc draw_risers {nets} {
     global column column_span column_bottom column_top

@@ -294,11 +294,7 @@ foreach net {fbp fbn} r {0 1} {
     }
 }
 
-foreach key [array names bands] {
-    lassign $key net y0 y1
-    lassign $bands($key) x0 x1
-    rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
-}
+draw_bands
 
 # ports not on a switch: supplies and outputs at the left end, ctl21 unused
 lassign $vref_band y0 y1

@@ -70,32 +70,27 @@ edit
 
 # metal2 bands by name, noted as vias land on them and drawn at the end
 proc band {name net y} {
-    global bands band_net
-    set bands($name) [list [format %.3f [expr {$y - 0.25}]] [format %.3f [expr {$y + 0.25}]]]
+    global band_y band_net
+    set band_y($name) [list [format %.3f [expr {$y - 0.25}]] [format %.3f [expr {$y + 0.25}]]]
     set band_net($name) $net
 }
 
 proc note_span {name x} {
-    global span
-    if {[info exists span($name)]} {
-        lassign $span($name) x0 x1
-        set span($name) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        set span($name) [list $x $x]
-    }
+    global band_y band_net
+    touch $band_net($name) $band_y($name) $x
 }
 
 proc land_at {name x} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
     note_span $name $x
 }
 
 # a metal3 lead from a point with metal1 under it to a band
 proc lead {name x y} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     via1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.3}] [expr {min($y, $y0) - 0.2}] [expr {$x + 0.3}] [expr {max($y, $y1) + 0.2}]
@@ -105,8 +100,8 @@ proc lead {name x y} {
 
 # tap ring strapped to a band where the band crosses it
 proc strap_at {name x} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
     land_at $name $x
 }
@@ -126,9 +121,9 @@ proc unit {cell kind x y w l nf strips gate} {
             continue
         }
         if {[lindex $spec 0] eq "drop"} {
-            global bands
+            global band_y
             set name [lindex $spec 1]
-            rect metal1 [expr {$sx - 0.115}] [lindex $bands($name) 0] [expr {$sx + 0.115}] [expr {$bottom + 0.5}]
+            rect metal1 [expr {$sx - 0.115}] [lindex $band_y($name) 0] [expr {$sx + 0.115}] [expr {$bottom + 0.5}]
             land_at $name $sx
             if {[llength $spec] > 2} {
                 land_at [lindex $spec 2] $sx
@@ -155,8 +150,8 @@ proc unit {cell kind x y w l nf strips gate} {
         }
         set target $band_name
     }
-    global bands
-    lassign $bands($target) b0 b1
+    global band_y
+    lassign $band_y($target) b0 b1
     for {set j 0} {$j < $nf} {incr j} {
         set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
@@ -433,29 +428,12 @@ foreach name {n_sump n_sumn n_bias s_avdd} {
 }
 note_span g_cmc $x_pin_right
 
-foreach name [array names span] {
-    set net $band_net($name)
-    lassign $bands($name) y0 y1
-    lassign $span($name) x0 x1
-    if {[info exists column($net)]} {
-        set xc $column($net)
-        set x0 [expr {min($x0, $xc)}]
-        set x1 [expr {max($x1, $xc)}]
-        via2 [expr {$xc - 0.4}] [expr {$y0 + 0.05}] [expr {$xc + 0.4}] [expr {$y1 - 0.05}]
-        lappend column_span($net) $y0 $y1
-    }
-    rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
-}
-foreach net [array names column] {
-    set ys [lsort -real $column_span($net)]
-    set xc $column($net)
-    rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
-}
+draw_bands [array names column]
 
 # ports, in the schematic's order
 proc edge_pin {net name x} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     pin $net metal2 [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y1
 }
 edge_pin avdd s_avdd $x_pin_left

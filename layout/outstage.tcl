@@ -182,28 +182,10 @@ foreach sign {-1 1} side {p n} {
     touch plim $plim_band [expr {$sign * $plim_riser}]
 }
 
-set riser_x(outp) [list -$out_riser]
-set riser_x(outn) [list $out_riser]
-set riser_x(plim) [list -$plim_riser $plim_riser]
-foreach key [array names bands] {
-    lassign $key net y0 y1
-    lassign $bands($key) x0 x1
-    rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
-    if {![info exists riser_x($net)]} {
-        continue
-    }
-    foreach xc $riser_x($net) {
-        via2 [expr {$xc - 0.4}] [expr {$y0 + 0.05}] [expr {$xc + 0.4}] [expr {$y1 - 0.05}]
-        lappend span($net,$xc) $y0 $y1
-    }
-}
-foreach net {outp outn plim} {
-    foreach xc $riser_x($net) {
-        set ys [lsort -real $span($net,$xc)]
-        rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
-        set riser_bottom($net) [list $xc [lindex $ys 0]]
-    }
-}
+set column(outp) [list -$out_riser]
+set column(outn) [list $out_riser]
+set column(plim) [list -$plim_riser $plim_riser]
+draw_bands {outp outn plim}
 
 # ports, in the schematic's order
 pin avdd metal3 -1.0 [lindex $avdd_strap 0] 1.0 [lindex $avdd_strap 1]
@@ -212,8 +194,8 @@ pin vss metal2 [expr {-$sink_ring_x - 0.5}] $y0 [expr {-$sink_ring_x + 0.5}] $y1
 pin xp metal2 -40.6 -25.6 -39.8 -25.1
 pin xn metal2 39.8 -25.6 40.6 -25.1
 foreach net {outp outn} {
-    lassign $riser_bottom($net) x y
-    pin $net metal3 [expr {$x - 0.6}] $y [expr {$x + 0.6}] [expr {$y + 1.0}]
+    set xc $column($net)
+    pin $net metal3 [expr {$xc - 0.6}] $column_bottom($net) [expr {$xc + 0.6}] [expr {$column_bottom($net) + 1.0}]
 }
 lassign $gate_band(bias) y0 y1
 pin bias metal2 -40.5 $y0 -39.5 $y1
