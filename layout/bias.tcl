@@ -17,34 +17,15 @@ set kick_n     [nmos 20 1 1]       ;# MK0
 set diode_n    [nmos 2 16 1 0]     ;# MCNB
 set start_n    [nmos 2 1 1 0]      ;# MK1
 set rb_l 115.66
-set bank [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l $rb_l nx 3 m 1 guard 1 full_metal 1]]
+set bank [poly_bank $rb_l 3]
 select top cell
 edit
-
-proc band {y offset} {
-    return [list [format %.3f [expr {$y + $offset - 0.25}]] [format %.3f [expr {$y + $offset + 0.25}]]]
-}
-
-proc new_row {y nets gates} {
-    global row_band gate_band
-    array unset row_band
-    array unset gate_band
-    foreach {net offset} $nets {
-        set row_band($net) [band $y $offset]
-    }
-    foreach {net offset} $gates {
-        set gate_band($net) [band $y $offset]
-    }
-}
 
 # Small devices have no room for bands over their diffusion, so each strip drops on metal1 to a
 # band below; their gate contacts are on top only.
 proc drop {net x y} {
     global row_band
-    lassign $row_band($net) y0 y1
-    rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y
-    land $net $row_band($net) $x
+    drop_to $net $row_band($net) $x $y
 }
 
 set y_a 0.0

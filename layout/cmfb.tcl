@@ -15,14 +15,9 @@ set tail_unit   [nmos 4 8 1]  ;# MT, MT2, MB
 set load_unit   [pmos 8 8 1]  ;# MLC, MLR, one finger like the folded stage's MCTP
 set mirror_unit [pmos 4 4 1]  ;# MLS, MLO
 # every 200 k resistor is four bars of a quarter length in series
-set bank [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l 105.875 nx 44 m 1 guard 1 full_metal 1]]
+set bank [poly_bank 105.875 44]
 select top cell
 edit
-
-proc band {y offset} {
-    return [list [format %.3f [expr {$y + $offset - 0.25}]] [format %.3f [expr {$y + $offset + 0.25}]]]
-}
 
 # resistor bank, centred on the origin
 # Left to right there are two dummy bars, ten resistors of four bars each and two dummy bars. A
@@ -127,12 +122,7 @@ foreach sign {-1 1} net {outp outn} {
 
 # PMOS row, loads between dummies and the level-shift mirror
 set y_p -73.9
-array unset row_band
-array unset gate_band
-foreach {net offset} {cmc 3.5 lc 2.5 ls 1.0 avdd 0.0 cmo -1.0 lr -2.5 dref -3.5} {
-    set row_band($net) [band $y_p $offset]
-}
-set gate_band(ls) [band $y_p 4.9]
+new_row $y_p {cmc 3.5 lc 2.5 ls 1.0 avdd 0.0 cmo -1.0 lr -2.5 dref -3.5} {ls 4.9}
 
 foreach {x strips gate} {
     -32.0 {avdd avdd} {tie 0}
@@ -158,13 +148,7 @@ strap avdd $row_band(avdd) 36.1
 
 # error pair M1 M2 M2 M1 between dummies on the centre line, overload pair beside it
 set y_n1 [expr {$y_p - 15.2}]
-array unset row_band
-array unset gate_band
-foreach {net offset} {vss -4.0 s -3.0 s2 -1.0 avdd 0.0 ls 1.0 cmc 3.0 dref 4.0} {
-    set row_band($net) [band $y_n1 $offset]
-}
-set gate_band(scm) [band $y_n1 6.3]
-set gate_band(vcm) [band $y_n1 -6.3]
+new_row $y_n1 {vss -4.0 s -3.0 s2 -1.0 avdd 0.0 ls 1.0 cmc 3.0 dref 4.0} {scm 6.3 vcm -6.3}
 
 foreach {x strips gate} {
     -10.0 {vss vss}  {tie 0}
@@ -184,12 +168,7 @@ strap vss $row_band(vss) 24.0
 
 # tails with the bias diode in the middle, ring shared with the pair's
 set y_n2 [expr {$y_n1 - 11.6}]
-array unset row_band
-array unset gate_band
-foreach {net offset} {vss -1.5 s -0.5 s2 0.5 bias 1.5} {
-    set row_band($net) [band $y_n2 $offset]
-}
-set gate_band(bias) [band $y_n2 3.1]
+new_row $y_n2 {vss -1.5 s -0.5 s2 0.5 bias 1.5} {bias 3.1}
 
 foreach strips {
     {vss vss} {s2 vss} {s2 vss} {s vss} {bias vss} {vss s} {vss s2} {vss s2} {vss vss}

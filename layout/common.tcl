@@ -78,6 +78,13 @@ proc land {net band x} {
     touch $net $band $x
 }
 
+# metal1 from y down to a band, landed on it
+proc drop_to {net band x y} {
+    lassign $band y0 y1
+    rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y
+    land $net $band $x
+}
+
 # tap ring strapped to a band where the band crosses it
 proc strap {net band x} {
     lassign $band y0 y1
@@ -100,6 +107,12 @@ proc nwell_ring {x0 y0 x1 y1} {
     sky130::mvnwell_draw
 }
 
+# a row of high-resistance poly bars in the kit's guard ring
+proc poly_bank {l bars {w 0.69}} {
+    return [device sky130_fd_pr__res_high_po_[string map {. p} $w] \
+        [dict create w $w l $l nx $bars m 1 guard 1 full_metal 1]]
+}
+
 # A MIM cap past the generator's 30 um limit: the kit's draw proc is called directly, in a cell of
 # its own, since the generator prints a warning and draws a smaller one.
 proc mim_cap {cell w l} {
@@ -112,6 +125,24 @@ proc mim_cap {cell w l} {
 # gate pad edges past the diffusion, near and far
 proc pad_offsets {kind} {
     return [expr {$kind eq "n" ? {0.16 0.39} : {0.205 0.435}}]
+}
+
+# a 0.5 um band at an offset from a row's centre
+proc band {y offset} {
+    return [list [format %.3f [expr {$y + $offset - 0.25}]] [format %.3f [expr {$y + $offset + 0.25}]]]
+}
+
+# source and drain bands, then gate bands, of the row that mos_unit draws next
+proc new_row {y nets gates} {
+    global row_band gate_band
+    array unset row_band
+    array unset gate_band
+    foreach {net offset} $nets {
+        set row_band($net) [band $y $offset]
+    }
+    foreach {net offset} $gates {
+        set gate_band($net) [band $y $offset]
+    }
 }
 
 # Each strip lands on its net's band ("-" for none). Gate actions: "tie K" joins strip K to the

@@ -22,8 +22,7 @@ set keep_n     [nmos 0.42 0.5 1 0] ;# MI1N, MI2N, MBN, MQN
 # RA and RB, six bars of 106 um each in series
 set bar_l 106.0
 set bars 14
-set bank [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l $bar_l nx $bars m 1 guard 1 full_metal 1]]
+set bank [poly_bank $bar_l $bars]
 select top cell
 edit
 

@@ -9,8 +9,7 @@ load dac -silent
 # fbnet's unit, so that the DAC's R matches R2
 set unit_l 423.5
 set bars 550
-set row [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l $unit_l nx $bars m 1 guard 1 full_metal 1]]
+set row [poly_bank $unit_l $bars]
 set pswitch [pmos 6 0.5 1]    ;# every switch to vref, 6/0.5
 set nswitch [nmos 2 0.5 1 0]  ;# every switch to vss, 2/0.5, gate pad on top only
 select top cell

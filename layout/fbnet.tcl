@@ -9,8 +9,7 @@ load fbnet -silent
 # the DAC's unit, about 200 k: one width and length keeps R2/R and R2/R1 on one sheet resistance
 set unit_l 423.5
 set bars 59
-set row [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l $unit_l nx $bars m 1 guard 1 full_metal 1]]
+set row [poly_bank $unit_l $bars]
 select top cell
 edit
 

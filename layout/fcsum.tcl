@@ -40,11 +40,6 @@ proc bar_length {l bars} {
     return $bar
 }
 
-proc poly_bank {l bars} {
-    return [device sky130_fd_pr__res_high_po_0p69 \
-        [dict create w 0.69 l $l nx $bars m 1 guard 1 full_metal 1]]
-}
-
 set sink_unit  [nmos $sink_w $sink_l 1 0]
 set mnt_unit   [nmos $mnt_w $sink_l 2 0]
 set ncasc_unit [nmos $ncasc_w $ncasc_l 1 0]
@@ -69,7 +64,7 @@ select top cell
 edit
 
 # metal2 bands by name, noted as vias land on them and drawn at the end
-proc band {name net y} {
+proc named_band {name net y} {
     global band_y band_net
     set band_y($name) [list [format %.3f [expr {$y - 0.25}]] [format %.3f [expr {$y + 0.25}]]]
     set band_net($name) $net
@@ -230,10 +225,10 @@ foreach {name offset} {
     sump 1.2  sumn -1.2  xp 3.6  xn -3.6  ptop 6.0  mt -6.0
     dp 8.4  dn -8.4  pc 9.6  mpc -9.6  vss 10.8  mr -10.8
 } {
-    band n_$name $name [expr {$y_n + $offset}]
+    named_band n_$name $name [expr {$y_n + $offset}]
 }
-band n_m m [expr {$y_n + $n_ring_dy + 1.3}]
-band n_bias bias [expr {$y_n + $n_ring_dy + 2.5}]
+named_band n_m m [expr {$y_n + $n_ring_dy + 1.3}]
+named_band n_bias bias [expr {$y_n + $n_ring_dy + 2.5}]
 
 # Sinks in one row about MR, each half P N N P N P P N N P from the outside in, so that MSP and MSN
 # share their centroid. Every unit has its source on the left, so that a difference between source
@@ -276,7 +271,7 @@ strap_at n_vss $n_ring_x1
 
 # resistor banks, guard rings on one lower line with a vss band over it
 set y_r [expr {$y_n + $n_ring_dy + 4.0}]
-band r_vss vss [expr {$y_r + 0.85}]
+named_band r_vss vss [expr {$y_r + 0.85}]
 
 # top sources' bands between the banks and the top row, filled in below
 set src_nets {avdd pts pcs tsp0 tsp1 tsp2 tsn0 tsn1 tsn2 tcp0 tcp1 tcp2 tcn0 tcn1 tcn2}
@@ -294,7 +289,7 @@ foreach k {0 1 2} {
 set top_of_banks [expr {$y_r + $deg_bar + 2 * 2.6475}]
 set i 0
 foreach net $src_nets {
-    band s_$net $net [expr {$top_of_banks + 1.3 + $i}]
+    named_band s_$net $net [expr {$top_of_banks + 1.3 + $i}]
     incr i
 }
 
@@ -349,11 +344,11 @@ bank $rnt_bank $rnt_bar $rnt_bars $bias_dummies [expr {$x_rpt + $w_rpt + $bank_g
 set p_ring_dy [expr {$top_w / 2.0 + 1.2}]
 set y_p [expr {$top_of_banks + 1.3 + [llength $src_nets] - 0.5 + 1.0 + $p_ring_dy}]
 foreach {name net offset} {tp tp 2.5  tn tn 0.85  avdd avdd -0.85  xp xp -2.5  xn xn -2.5} {
-    band p_$name $net [expr {$y_p + $offset}]
+    named_band p_$name $net [expr {$y_p + $offset}]
 }
 set gate_base [expr {$y_p + $mpd_w / 2.0 + 1.2 + 0.8}]
 foreach name {ptop cmc pc} i {0 1 2} {
-    band g_$name $name [expr {$gate_base + 1.2 * $i}]
+    named_band g_$name $name [expr {$gate_base + 1.2 * $i}]
 }
 
 set top_row {

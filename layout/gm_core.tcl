@@ -16,8 +16,7 @@ set pair_unit [device sky130_fd_pr__pfet_g5v0d10v5 \
     [dict create w $pair_w l $pair_l nf 2 guard 0 topc 1 botc 1 full_metal 1]]
 set tail_unit [device sky130_fd_pr__pfet_g5v0d10v5 \
     [dict create w $tail_w l $tail_l nf 2 guard 0 topc 1 botc 1 full_metal 1]]
-set resistor_bank [device sky130_fd_pr__res_high_po_1p41 \
-    [dict create w 1.41 l 98 nx 10 m 1 guard 1 full_metal 1]]
+set resistor_bank [poly_bank 98 10 1.41]
 select top cell
 edit
 

@@ -16,8 +16,7 @@ set diode     [pmos 4 2 1]   ;# MLD 4/2: reference of both limiters
 set sink_pair [nmos 5 2 2]   ;# 5/2 sink units, one finger of each side about a shared source
 set reference [nmos 5 2 1]   ;# MB, MBL, MSG 5/2: one sink unit each, so the mirrors match
 # RZP and RZN, 20.12 um for the Miller zero, between a dummy bar on each side
-set bank [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l 20.12 nx 4 m 1 guard 1 full_metal 1]]
+set bank [poly_bank 20.12 4]
 select top cell
 edit
 

@@ -23,12 +23,9 @@ proc unit_cell {kind w l nf} {
     return $unit_cache($key)
 }
 
-set bank_av [device sky130_fd_pr__res_high_po_0p35 \
-    [dict create w 0.35 l 40 nx 281 m 1 guard 1 full_metal 1]]
-set bank_d [device sky130_fd_pr__res_high_po_0p35 \
-    [dict create w 0.35 l 40 nx 86 m 1 guard 1 full_metal 1]]
-set bank_rc [device sky130_fd_pr__res_high_po_0p69 \
-    [dict create w 0.69 l 100 nx 92 m 1 guard 1 full_metal 1]]
+set bank_av [poly_bank 40 281 0.35]
+set bank_d [poly_bank 40 86 0.35]
+set bank_rc [poly_bank 100 92]
 lappend cells $bank_av $bank_d $bank_rc
 select top cell
 edit
@@ -101,9 +98,7 @@ proc ring_tie {net x y} {
 }
 proc drop_from {net x y} {
     global net_level
-    lassign $net_level($net) y0 y1
-    rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y
-    land $net $net_level($net) $x
+    drop_to $net $net_level($net) $x $y
 }
 
 set ring_top [expr {$y_row + 2.5}]
