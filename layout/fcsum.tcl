@@ -40,11 +40,6 @@ proc bar_length {l bars} {
     return $bar
 }
 
-proc poly_bank {l bars} {
-    return [device sky130_fd_pr__res_high_po_0p69 \
-        [dict create w 0.69 l $l nx $bars m 1 guard 1 full_metal 1]]
-}
-
 set sink_unit  [nmos $sink_w $sink_l 1 0]
 set mnt_unit   [nmos $mnt_w $sink_l 2 0]
 set ncasc_unit [nmos $ncasc_w $ncasc_l 1 0]
@@ -69,33 +64,28 @@ select top cell
 edit
 
 # metal2 bands by name, noted as vias land on them and drawn at the end
-proc band {name net y} {
-    global bands band_net
-    set bands($name) [list [format %.3f [expr {$y - 0.25}]] [format %.3f [expr {$y + 0.25}]]]
+proc named_band {name net y} {
+    global band_y band_net
+    set band_y($name) [list [format %.3f [expr {$y - 0.25}]] [format %.3f [expr {$y + 0.25}]]]
     set band_net($name) $net
 }
 
 proc note_span {name x} {
-    global span
-    if {[info exists span($name)]} {
-        lassign $span($name) x0 x1
-        set span($name) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        set span($name) [list $x $x]
-    }
+    global band_y band_net
+    touch $band_net($name) $band_y($name) $x
 }
 
 proc land_at {name x} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
     note_span $name $x
 }
 
 # a metal3 lead from a point with metal1 under it to a band
 proc lead {name x y} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     via1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.3}] [expr {min($y, $y0) - 0.2}] [expr {$x + 0.3}] [expr {max($y, $y1) + 0.2}]
@@ -105,8 +95,8 @@ proc lead {name x y} {
 
 # tap ring strapped to a band where the band crosses it
 proc strap_at {name x} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
     land_at $name $x
 }
@@ -126,9 +116,9 @@ proc unit {cell kind x y w l nf strips gate} {
             continue
         }
         if {[lindex $spec 0] eq "drop"} {
-            global bands
+            global band_y
             set name [lindex $spec 1]
-            rect metal1 [expr {$sx - 0.115}] [lindex $bands($name) 0] [expr {$sx + 0.115}] [expr {$bottom + 0.5}]
+            rect metal1 [expr {$sx - 0.115}] [lindex $band_y($name) 0] [expr {$sx + 0.115}] [expr {$bottom + 0.5}]
             land_at $name $sx
             if {[llength $spec] > 2} {
                 land_at [lindex $spec 2] $sx
@@ -155,8 +145,8 @@ proc unit {cell kind x y w l nf strips gate} {
         }
         set target $band_name
     }
-    global bands
-    lassign $bands($target) b0 b1
+    global band_y
+    lassign $band_y($target) b0 b1
     for {set j 0} {$j < $nf} {incr j} {
         set xc [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         rect metal1 [expr {$xc - 0.2}] [expr {$top + $pad_in}] [expr {$xc + 0.2}] $b1
@@ -235,10 +225,10 @@ foreach {name offset} {
     sump 1.2  sumn -1.2  xp 3.6  xn -3.6  ptop 6.0  mt -6.0
     dp 8.4  dn -8.4  pc 9.6  mpc -9.6  vss 10.8  mr -10.8
 } {
-    band n_$name $name [expr {$y_n + $offset}]
+    named_band n_$name $name [expr {$y_n + $offset}]
 }
-band n_m m [expr {$y_n + $n_ring_dy + 1.3}]
-band n_bias bias [expr {$y_n + $n_ring_dy + 2.5}]
+named_band n_m m [expr {$y_n + $n_ring_dy + 1.3}]
+named_band n_bias bias [expr {$y_n + $n_ring_dy + 2.5}]
 
 # Sinks in one row about MR, each half P N N P N P P N N P from the outside in, so that MSP and MSN
 # share their centroid. Every unit has its source on the left, so that a difference between source
@@ -281,7 +271,7 @@ strap_at n_vss $n_ring_x1
 
 # resistor banks, guard rings on one lower line with a vss band over it
 set y_r [expr {$y_n + $n_ring_dy + 4.0}]
-band r_vss vss [expr {$y_r + 0.85}]
+named_band r_vss vss [expr {$y_r + 0.85}]
 
 # top sources' bands between the banks and the top row, filled in below
 set src_nets {avdd pts pcs tsp0 tsp1 tsp2 tsn0 tsn1 tsn2 tcp0 tcp1 tcp2 tcn0 tcn1 tcn2}
@@ -299,7 +289,7 @@ foreach k {0 1 2} {
 set top_of_banks [expr {$y_r + $deg_bar + 2 * 2.6475}]
 set i 0
 foreach net $src_nets {
-    band s_$net $net [expr {$top_of_banks + 1.3 + $i}]
+    named_band s_$net $net [expr {$top_of_banks + 1.3 + $i}]
     incr i
 }
 
@@ -354,11 +344,11 @@ bank $rnt_bank $rnt_bar $rnt_bars $bias_dummies [expr {$x_rpt + $w_rpt + $bank_g
 set p_ring_dy [expr {$top_w / 2.0 + 1.2}]
 set y_p [expr {$top_of_banks + 1.3 + [llength $src_nets] - 0.5 + 1.0 + $p_ring_dy}]
 foreach {name net offset} {tp tp 2.5  tn tn 0.85  avdd avdd -0.85  xp xp -2.5  xn xn -2.5} {
-    band p_$name $net [expr {$y_p + $offset}]
+    named_band p_$name $net [expr {$y_p + $offset}]
 }
 set gate_base [expr {$y_p + $mpd_w / 2.0 + 1.2 + 0.8}]
 foreach name {ptop cmc pc} i {0 1 2} {
-    band g_$name $name [expr {$gate_base + 1.2 * $i}]
+    named_band g_$name $name [expr {$gate_base + 1.2 * $i}]
 }
 
 set top_row {
@@ -433,29 +423,12 @@ foreach name {n_sump n_sumn n_bias s_avdd} {
 }
 note_span g_cmc $x_pin_right
 
-foreach name [array names span] {
-    set net $band_net($name)
-    lassign $bands($name) y0 y1
-    lassign $span($name) x0 x1
-    if {[info exists column($net)]} {
-        set xc $column($net)
-        set x0 [expr {min($x0, $xc)}]
-        set x1 [expr {max($x1, $xc)}]
-        via2 [expr {$xc - 0.4}] [expr {$y0 + 0.05}] [expr {$xc + 0.4}] [expr {$y1 - 0.05}]
-        lappend column_span($net) $y0 $y1
-    }
-    rect metal2 [expr {$x0 - 0.45}] $y0 [expr {$x1 + 0.45}] $y1
-}
-foreach net [array names column] {
-    set ys [lsort -real $column_span($net)]
-    set xc $column($net)
-    rect metal3 [expr {$xc - 0.6}] [lindex $ys 0] [expr {$xc + 0.6}] [lindex $ys end]
-}
+draw_bands [array names column]
 
 # ports, in the schematic's order
 proc edge_pin {net name x} {
-    global bands
-    lassign $bands($name) y0 y1
+    global band_y
+    lassign $band_y($name) y0 y1
     pin $net metal2 [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y1
 }
 edge_pin avdd s_avdd $x_pin_left
