@@ -157,7 +157,7 @@ linear in width and each resistor bar has its own head resistance.
 | bias | every PMOS mirror unit (core and outputs) in one interleaved row with dummies, the NMOS units likewise with tap strips between them, RB beside MN2 | start-up within 40 µs | 397.6 × 265.8 µm |
 | dac | 548 units and two dummies in one row, each thermometer leg as two groups of eight mirrored about the centre (all 30 legs on the array's centroid, checked by the script), binary and termination units of the two ladders mirrored about the centre, each leg's switches under it | DNL, four samples | 645.1 × 497.0 µm |
 | comparator | input quad D A B B A D over D B A A B D, load bars A B B A in one bank with dummies, latch rows and their wiring mirrored about the clock and the latch tail | threshold, four samples | 171.0 × 230.7 µm |
-| lshift | the dvdd inverter, the avdd load and the vo inverters each in an n-well of its own, supplies across the cell for abutment in two groups | delay | 41.0 × 36.3 µm |
+| lshift | the dvdd inverter, the avdd load and the vo inverters each in an n-well of its own, supplies across the cell for abutment in two groups | delay | 41.0 × 33.9 µm |
 | por | the avdd and vref dividers as one bank of 281 bars, each resistor in two halves mirrored about the centre (checked by the script), the detector pair A B B A between dummies | avdd trip, four samples | 426.1 × 227.9 µm |
 
 The sizes are the bounding boxes of the GDS that `make layout` builds. `make blocks-png` places the
