@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	cp build/layout/$*.work/$*.gds $@
 
 calib: all
-	signoff sim signoff/sirtrim.toml calib --corner tt --at bridge_offset_mv=0.6
+	signoff sim signoff/sirtrim.toml calib --corner tt --samples 0 --at bridge_offset_mv=0.6
 
 # the model of errors and noise at tt, nominal, with its parameters; the residual against bridge
 # offset goes to build/model/residual_tt.csv
@@ -103,11 +103,8 @@ calib-supply-step: all
 # The calibration at the benches' reltol (ngspice's default 1e-3) and at 1e-4, five bridge
 # offsets, tt and ss, for the numerical spread of the residual in the document "Recorded runs".
 calib-reltol: all
-	status=0; \
-	for corner in tt ss; do \
-	  signoff sim signoff/sirtrim.toml calib -j 2 --samples 0 --out build/signoff/calib-reltol-$$corner --corner $$corner \
-		--at bridge_offset_mv=-20,-9.7,0.6,11.3,20 --at solver_reltol=1e-3,1e-4 || status=1; done; \
-	exit $$status
+	signoff sim signoff/sirtrim.toml calib -j 4 --samples 0 --out build/signoff/calib-reltol --corner tt,ss \
+		--at bridge_offset_mv=-20,-9.7,0.6,11.3,20 --at solver_reltol=1e-3,1e-4
 
 # the level shifter at its hardest corners, and at ss with avdd at 3.6 V
 level-shifter: all

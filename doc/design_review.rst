@@ -263,3 +263,77 @@ from the CI run "drawn-amplifier".
      - The assembly's LVS netlist will be sirtrim_core with the flow's final netlist in the kit's
        cells, and the assembled cell stays out of the models configuration's cells.
      - not built yet (the assembly is not drawn)
+
+Fifth round
+-----------
+
+Once the amplifier was drawn, the plan gained the layouts of the DAC, the comparator, the bias, the
+level shifter and the por, each with a configuration of its own, and the assembly's details. A
+reviewer who had no part in the revision read the specification and the revised plan against the
+blocks' netlists, the faults, the Makefile, the flow script, the design failures and the sign-off's
+manual, and ran no simulation. DR32 comes from an operating point run at the same review. The
+figures in the last column come from the CI run "trim-drawn" unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR26
+     - The model fault patched the DAC's schematic alone. Once the DAC is drawn the model simulates
+       the extracted DAC, so the slip never reaches it, or the extraction stops matching and the
+       row fails for another cause. The comparator fault has the same trouble.
+     - misses a row (fault not caught)
+     - A fault in a drawn block patches its schematic and its layout script alike and is built by
+       ``make cells layout``, so LVS matches and the extracted netlist carries the slip.
+     - the faults of sirtrim's sign-off, both blocks drawn: model_nominal and function_typical
+       missed as planted (3 of 3 faults caught); the model read 538 uV at tt on a copy built with
+       the DAC's patch
+   * - DR27
+     - One level shifter cell abutted 24 times on shared rails would join vref to avdd through
+       its vo rail and well, and all 24 on vref would leave the comparator's clock at 2.5 V.
+     - blocks the function (assembly)
+     - The level shifter keeps its dvdd, avdd and vo wells apart and carries its supplies across
+       the cell, so the assembly abuts it in two groups with a break in the vo rail.
+     - lshift's configuration (DRC, LVS, delay 5.4 ns at worst); the assembly's LVS once it is
+       drawn
+   * - DR28
+     - The bias row's 1 ms ramp to the corner's vdd judged each current 40 us after 2.77 V
+       against its value at the full supply, which a correct bias misses by 1.7 to 2.9 % since its
+       currents still move with avdd.
+     - misses a row (fails a good block)
+     - The 1 ms ramp stops at 2.77 V and holds, each current is judged against its final value at
+       that avdd, and the move to 3.6 V is printed.
+     - bias's start-up row: 9.96 us at worst (ff); the move to 3.6 V 2.9 to 7.0 %
+   * - DR29
+     - The plan's reason for interleaving the DAC's two ladders was wrong: a gradient that moves
+       both alike adds in a leg's differential weight.
+     - wrong reason
+     - Every thermometer leg's centroid at the array's centre, checked by the script for all 30
+       legs, and each binary unit of one ladder mirrored by the other's.
+     - the DAC script's centroid check; the DAC's DNL row, 0.116 LSB at worst over four samples
+   * - DR30
+     - A comparator bench that fits the amplifier's output impedance again on every run costs a
+       CPU-minute a run.
+     - degrades CI time
+     - The comparator's threshold bench types in the model's fitted values.
+     - the comparator's configuration took 36 s of simulation in CI; CI took 35.8 min in all
+   * - DR31
+     - The routed search exists only inside a sign-off run, so an assembly built by ``make`` in a
+       clean clone finds none, and its flat extraction would take CI past its time.
+     - blocks the function (assembly); degrades CI time
+     - The assembly's make rule depends on ``make flow``, and its calibrations and THD are a
+       recorded target.
+     - not built yet (the assembly is not drawn)
+   * - DR32
+     - The extracted amplifier drew 2 to 5 uA more than its schematic, although a
+       capacitance-only extraction moves no DC current. The schematics held one wide device where
+       the layouts draw fingers, and the kit's models are not linear in width.
+     - degrades margin
+     - Every drawn block's schematic gives its devices finger by finger and its resistors bar by
+       bar, as the layout draws them.
+     - the schematic-against-extracted table in "Recorded runs"

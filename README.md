@@ -32,8 +32,8 @@ about 60 % of each Gm, and fed by 18-unit tails from one reference, so that Gm1/
 and tail matching. Each pair's n-well sits on its own tail. The output stage limits each driver to
 2.5 times its quiescent current, and part of its sinks follows a second common-mode path in cmfb.
 During the search a trial of up to 45 mV at the input clips the outputs, and they clip evenly about
-vcm (±0.78 to ±1.14 V a side over the corners and mismatch samples, ±0.75 V at avdd 2.77 V, recover
-bench in the run "sign-off"), so the taps stay at vcm, Gm2 keeps its current and the
+vcm (±0.96 to ±1.21 V a side over the corners and mismatch samples, ±0.93 V at avdd 2.77 V, recover
+bench in the run "trim-drawn"), so the taps stay at vcm, Gm2 keeps its current and the
 amplifier comes back within 40 µs of a trial that asks for less.
 
 ### Pins
@@ -64,69 +64,81 @@ once vref has settled.
 ## Results
 
 The figures below come from the `signoff run` of every configuration that `.ci/run` made in a clean
-clone under a path with capitals, with an empty HOME (the run "drawn-amplifier"). Each is the worst
+clone under a path with capitals, with an empty HOME (the run "trim-drawn"). Each is the worst
 over the three corners (tt: 3.3 V, 27 °C; ss: 3.0 V, −40 °C, high R and C; ff: 3.6 V, 85 °C, low R
 and C), over the row's bridge offsets and, where the row says so, over its fixed-seed mismatch
 samples (four on transistors, 16 in the model). The limits are the specification's or, below the
-line, the project's own. gm_core, fcsum, outstage, cmfb and fbnet are simulated as extracted from
-their layouts (capacitance only), and bias, the DAC, the comparator, the level shifters and the por
-from their schematics, which is why the sign-off still labels the rows "on the schematic".
+line, the project's own. Every analog block is simulated as extracted from its layout
+(capacitance only), and the search as its RTL behind the kit's output buffers, whose netlist is the
+one cell the sign-off names as simulated from SPICE.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| residual offset after trim (calib, five offsets) | ≤ 150 µV | 22.8 µV | ss, 11.3 mV |
-| residual offset, model, 16 mismatch samples | ≤ 150 µV | 80.6 µV | ff, sample 1 |
-| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 29.6 µV | ff, −20 mV, sample 1 |
+| residual offset after trim (calib, five offsets) | ≤ 150 µV | 23.0 µV | ss, 11.3 mV |
+| residual offset, model, 16 mismatch samples | ≤ 150 µV | 86.6 µV | ff, sample 6 |
+| residual offset, four mismatch samples at ±20 mV | ≤ 150 µV | 31.9 µV | ff, −20 mV, sample 4 |
 | calibration time | ≤ 1.5 ms | 1.237 ms | ff |
-| supply current after calibration | ≤ 240 µA | 163.9 µA | tt |
+| supply current after calibration | ≤ 240 µA | 163.7 µA | tt |
 | gain to a 5 mV bridge step (function, function_typical) | 99 to 101 | 99.95 to 99.96 V/V | ff, tt |
-| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.94 to 100.47 V/V | ff, ss |
+| gain, four mismatch samples at ±20 mV | 99 to 101 | 99.80 to 100.42 V/V | ss, +20 mV, sample 1 (100.42) |
 | THD at 1.6 Vpp and 1 kHz (stretch −72 dB) | ≤ −66 dB | −80.80 dB | ss |
 | −3 dB bandwidth | ≥ 20 kHz | 36.4 kHz | ss |
 | input-referred noise at 1 kHz | ≤ 50 nV/√Hz | 43.0 nV/√Hz | ff |
 | phase margin, differential loop | ≥ 45° | 87.0° | ff |
-| phase margin, common-mode loop | ≥ 45° | 86.6° | ff |
-| start-up (10 µs and 1 ms ramps) | ≤ 100 µs | 68.6 µs | ss, 10 µs |
-| start-up order (dvdd, vref 100 µs early or 500 µs late) | ≤ 100 µs | 67.5 µs | ss |
+| phase margin, common-mode loop | ≥ 45° | 86.5° | ff |
+| start-up (10 µs and 1 ms ramps) | ≤ 100 µs | 74.6 µs | ss, 10 µs |
+| start-up order (dvdd, vref 100 µs early or 500 µs late) | ≤ 100 µs | 72.7 µs | ss |
 | model residual less the transistors', mid-bin near +13 mV | ≤ 40 µV | 0.11 µV | tt |
 | logic bench: failed checks; cases | 0; ≥ 1024 | 0; 1093 | |
 | reset test: unknown outputs | 0 | 0 | |
 | flow: routing, DRC and antenna violations | 0 | 0 | |
 | flow: worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 48997 ns; 0.11 ns | slow; fast |
-| gm_core alone, noise at 1 kHz with fcsum as load (extracted) | ≤ 50 nV/√Hz | 42.2 nV/√Hz | ff |
+| gm_core alone, noise at 1 kHz with fcsum as load | ≤ 50 nV/√Hz | 42.1 nV/√Hz | ff |
 | *project rows* | | | |
 | THD with the design's margin (thd_design) | ≤ −75 dB | −80.80 dB | ss |
-| residual offset, model without mismatch | ≤ 150 µV | 65.7 µV | ff |
+| residual offset, model without mismatch | ≤ 150 µV | 65.4 µV | ff |
 | transistors' code less the model's, 10 µV inside each edge of the bin | 0 | 0 | every corner |
 | self-checking bench on the flow's final netlist | 0 | 0 | |
 | avdd pin current with avdd at 0, dvdd and vref present | ≤ 1 µA | 0.0008 µA | ff |
-| overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 32.7 µs | ss, nominal, −45 mV trial |
-| Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.995 | ss |
-| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 25.6 µV (open) | ss, sample 4 |
-| residual after hold, vref rising over 1 ms | ≤ 150 µV | 11.4 µV | ss, +20 mV |
+| overload recovery, nominal and four samples, also at avdd 2.77 V | ≤ 40 µs | 37.4 µs | ss, 2.77 V, +45 mV trial, sample 1 |
+| Gm2's pair current through the overload, same runs | ≥ 0.9 | 0.993 | ss |
+| offset move, avdd 3.6 to 2.77 V, four samples | ≤ 15 µV | 33.4 µV (open) | tt, sample 2 |
+| residual after hold, vref rising over 1 ms | ≤ 150 µV | 11.8 µV | ss, +20 mV |
 | code and gain beyond the span (±30 mV) | 1023, 0; 99 to 101 | 1023, 0; 99.95 V/V | ff |
-| por: avdd rising trip, four samples | 2.80 to 2.95 V | 2.869 to 2.896 V | |
-| por: dvdd rising trip, four samples | ≤ 1.50 V | 1.413 V | ss, sample 4 |
-| por: release after avdd valid, 10 µs ramp | ≤ 80 µs | 68.3 µs | ss |
-| fbnet alone: gain ratio with a unit resistor on each tap, four samples (extracted) | 99.8 to 100.2 | 99.946 to 100.05 | every corner alike |
-| loop margins, dm and cm, with fcsum extracted | ≥ 45° | 86.9°, 87.1° | ff |
-| loop margins, dm and cm, with outstage extracted | ≥ 45° | 87.1°, 83.5° | ff |
-| loop margins, dm and cm, with cmfb extracted | ≥ 45° | 86.9°, 81.6° | ff |
+| por: avdd rising trip, four samples | 2.80 to 2.95 V | 2.851 to 2.917 V | |
+| por: avdd falling trip, four samples | ≥ 2.77 V | 2.815 V | tt, sample 1 |
+| por: dvdd rising trip, four samples | ≤ 1.50 V | 1.385 V | ss, sample 3 |
+| por: release after avdd valid, 10 µs ramp | ≤ 80 µs | 74.8 µs | ss |
+| por: avdd current after release | ≤ 2 µA | 1.38 µA | ff |
+| *each drawn block alone, extracted, its neighbours from their schematics* | | | |
+| fbnet: gain ratio with a unit resistor on each tap, four samples | 99.8 to 100.2 | 99.946 to 100.05 | every corner alike |
+| fcsum: loop margins, dm and cm | ≥ 45° | 86.9°, 86.9° | ff |
+| outstage: loop margins, dm and cm | ≥ 45° | 87.1°, 84.2° | ff |
+| cmfb: loop margins, dm and cm | ≥ 45° | 86.9°, 82.8° | ff |
+| bias: start-up, every output within 1 % (10 µs ramp, and 1 ms ramp held at 2.77 V) | ≤ 40 µs | 9.96 µs | ff |
+| dac: DNL over all 1024 codes, four samples | ≤ 0.25 LSB | 0.116 LSB | ff, sample 1 |
+| comparator: threshold (offset, kickback and hysteresis), four samples | ≤ 4 mV | 1.91 mV | ss, sample 2 |
+| lshift: delay into one DAC leg's switch gates | ≤ 100 ns | 5.4 ns | ss |
+| por: avdd rising trip, four samples | 2.80 to 2.95 V | 2.851 to 2.917 V | |
 
 The calib bench also prints the offset before trim (`offset_before_uv`, the bridge's offset plus the
 amplifier's own, from the final code and the residual), which gates nothing. Over the four mismatch
-samples the amplifier's own offset lies between −0.51 and +0.86 mV (calib, ±20 mV, the three
+samples the amplifier's own offset lies between −0.60 and +1.60 mV (calib, ±20 mV, the three
 corners).
 
+The residual does not depend on the simulator's tolerance: at tt and ss, at the five offsets, the
+calibration gives the same code at reltol 1e-3 (the benches' own) and 1e-4, and residuals that
+differ by at most RELTOL_SPREAD (`make calib-reltol`, the document "Recorded runs").
+
 Every row of the lock is met at tt, ss and ff, and so is every row of the project's own but one.
-`signoff/pending` lists that one: the offset's move with the supply misses its 15 µV at ss (the
+`signoff/pending` lists that one: the offset's move with the supply misses its 15 µV (the
 design failures document the six attempts). The sign-off therefore ends SIGNOFF OPEN for sirtrim
-and SIGNOFF PASS for gm_core, fbnet, fcsum, outstage and cmfb. The model's figures come from block simulations at the same corner
-and seed, and its noise at each decision is an estimate from .noise.
+and SIGNOFF PASS for each of the ten drawn blocks. The model's figures come from block simulations
+at the same corner and seed, and its noise at each decision is an estimate from .noise.
 
 The datasheet (`doc/datasheet.rst`) gives the IP's characteristics with minimum, typical and
 maximum over the corners, its curves, and how to connect and use it. Its table and curves are made
-by `make datasheet` from the run "drawn-amplifier".
+by `make datasheet` from the run "trim-drawn".
 
 Runs outside CI are recorded in the documents "Recorded runs" (a calibration at avdd 2.96 V read at
 3.6 V, a 10 ms reference covered by hold) and "Crossings" (slow and hot, fast and cold, fast and hot
