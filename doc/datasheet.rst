@@ -340,9 +340,9 @@ What is not met
 ---------------
 
 Every row of the specification is met at the three corners. One row of the project's own is not.
-The amplifier's own offset moves with avdd, by up to 25.6 uV (ss, mismatch sample 4) between 3.6 V
+The amplifier's own offset moves with avdd, by up to 33.4 uV (tt, mismatch sample 2) between 3.6 V
 and 2.77 V against a design limit of 15 uV. A trim made at the bottom of the supply range and then
-read at the top therefore carries up to about 26 uV more residual offset, which the residual rows
+read at the top therefore carries up to about 34 uV more residual offset, which the residual rows
 leave out because each calibration is read at the supply it was made at. Six attempts at the tail
 currents' supply dependence did not close it, and the row stays listed as unmet.
 
@@ -360,8 +360,8 @@ Runs behind this datasheet
 --------------------------
 
 The table and the curves of gain, noise, spectrum and calibration come from the run
-"drawn-amplifier", the ``signoff run`` of ``signoff/sirtrim.toml`` that ``.ci/run`` made in a clean
-clone under a path with capitals, with the five amplifier blocks extracted. The
+"trim-drawn", the ``signoff run`` of ``signoff/sirtrim.toml`` that ``.ci/run`` made in a clean
+clone under a path with capitals, with every analog block extracted. The
 residual curve comes from ``signoff sim signoff/sirtrim.toml model --corner tt --samples 16 --at
 span_mv=25``, which ``make datasheet`` runs first, and its transistor points from the run
-"drawn-amplifier". ``make datasheet`` writes ``doc/datasheet_table.rst`` and ``doc/curves/``.
+"trim-drawn". ``make datasheet`` writes ``doc/datasheet_table.rst`` and ``doc/curves/``.

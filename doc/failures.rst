@@ -115,6 +115,12 @@ With the five amplifier blocks extracted and the output stage at 1.4 times its c
 move is 25.6 uV (ss, sample 4) in the CI run "drawn-amplifier", against 22.4 uV in a sign-off of the
 new output stage with only gm_core, fbnet and cmfb drawn. No attempt was made on it in this round.
 
+With every block extracted the worst move is 33.4 uV (tt, sample 2) in the CI run "trim-drawn".
+The four samples are new draws there, since the extracted netlists of the trim path, dummies
+included, replaced its schematics and shift every later random draw: the amplifier's own offset
+over the samples went from -0.51 to +0.86 mV before to -0.60 to +1.60 mV. No attempt was made on it
+in this round either.
+
 Wrong decisions at ff
 ---------------------
 

@@ -117,26 +117,48 @@ input inverter in place of the source-driven input. tt was not run.
 Schematic against extracted
 ---------------------------
 
-The amplifier's figures once its five blocks were drawn, from their schematics (no wire loads) and
-as extracted (capacitance only), nominal at each corner. The schematic column comes from
-``signoff sim signoff/sirtrim.toml BENCH --corner C --schematic`` for thd, ac, noise, loop and calib
-(+0.6 mV) at each corner (the run "schematic"), and the extracted column from the sign-off of the
-CI run "drawn-amplifier". The current is avdd's and dvdd's after a calibration at +0.6 mV.
+Every block's figures with all ten blocks drawn, from their schematics (no wire loads) and as
+extracted (capacitance only), nominal at each corner. Each schematic gives its devices finger by
+finger and its resistors bar by bar as the layout draws them. The extracted column comes from the
+CI run "trim-drawn": its sign-off of sirtrim for the amplifier's figures, the calibration, the
+current and the por, and ``signoff sim signoff/dac.toml dac_dnl`` and ``signoff sim
+signoff/comparator.toml cmp_threshold`` with ``--samples 0`` at each corner in its clone for the DNL
+and the comparator. The schematic column comes from the same commands with ``--schematic``, in the
+same clone (the run "schematic-trim"): ``signoff sim signoff/sirtrim.toml thd ac noise loop por``
+and ``calib --at bridge_offset_mv=-20,0.6,20``. The current is avdd's and dvdd's after a
+calibration at +0.6 mV, and the calibration time the longest of the three offsets.
 
-===============  =========  ========  =========  ========  =========  ========
-figure           tt schem.  tt extr.  ss schem.  ss extr.  ff schem.  ff extr.
-===============  =========  ========  =========  ========  =========  ========
-THD (dB)         -89.76     -89.73    -81.70     -80.80    -95.97     -95.70
-bandwidth (kHz)  50.01      47.79     38.02      36.43     65.88      62.50
-noise (nV/rtHz)  41.62      41.54     38.93      38.86     43.10      43.02
-PM dm (deg)      87.39      87.46     87.83      87.87     86.90      86.98
-PM cm (deg)      89.13      89.36     90.36      88.14     83.09      86.62
-current (uA)     160.4      163.9     121.6      126.4     209.7      212.1
-===============  =========  ========  =========  ========  =========  ========
+===========================  =========  =========  =========  =========  =========  =========
+figure                       tt schem.  tt extr.   ss schem.  ss extr.   ff schem.  ff extr. 
+===========================  =========  =========  =========  =========  =========  =========
+THD (dB)                     -90.21     -89.73     -81.26     -80.80     -96.24     -95.69
+bandwidth (kHz)              50.05      47.81      38.00      36.44      65.94      62.53
+noise (nV/rtHz)              41.54      41.54      38.86      38.86      43.02      43.02
+PM dm (deg)                  87.41      87.44      87.84      87.85      86.92      86.95
+PM cm (deg)                  89.50      89.35      89.75      88.12      83.94      86.50
+current (uA)                 163.7      163.7      126.2      126.2      211.8      211.8
+residual -20 mV (uV)         11.1       11.6       11.2       11.6       10.8       11.3
+code -20 mV                  101        101        101        101        101        101
+residual 20 mV (uV)          11.3       11.8       11.4       11.8       11.1       11.5
+code 20 mV                   921        921        921        921        921        921
+calibration time (ms)        1.229      1.229      1.220      1.220      1.237      1.237
+DAC DNL (LSB)                0.074      0.070      0.058      0.055      0.090      0.085
+comparator threshold (mV)    0.04       0.09       0.04       0.01       0.04       0.09
+comparator offset (mV)       0.04       -0.09      -0.04      0.01       0.04       -0.09
+por avdd trip (V)            2.886      2.890      2.883      2.886      2.889      2.894
+por release (us)             58.6       62.7       69.3       74.8       47.4       49.8
+===========================  =========  =========  =========  =========  =========  =========
 
-The drawn wiring costs the bandwidth 4 to 5 % at every corner and THD at ss 0.9 dB. Most of it is
-the capacitance that the extracted netlists carry between each Miller capacitor's plates, about
-90 fF beside the 2.05 pF device, since Magic extracts metal4 over the MIM layer as over metal3 and the
-kit's model has its own perimeter term. Whether that is counted twice was not checked. Noise does
-not move, as a capacitance-only extraction cannot move it at 1 kHz. The current rises by 2 to 5 uA,
-and its cause was not looked into.
+The current is now the same to 0.1 uA in both columns at every corner, where the extracted amplifier
+drew 2 to 5 uA more before its schematics gave the devices finger by finger (Design failures,
+"Schematics with one wide device where the layout draws fingers"). What is left is wiring. The
+drawn wiring costs the bandwidth 4 to 5 % at every corner and THD about 0.5 dB, and moves the
+common-mode margin at ff up by 2.6 deg. The extracted column includes about 90 fF between each
+Miller capacitor's plates beside the 2.05 pF device: Magic extracts metal4 over the MIM layer as
+over metal3, and the kit's model already holds that area, so it is counted twice. The double count
+errs toward less bandwidth and more phase margin, every extracted bandwidth, margin and THD in these
+documents carries it, and its share of the differences above was not separated. Noise does not move, as a capacitance-only extraction cannot move it at
+1 kHz. The calibration lands on the same code at both offsets with residuals 0.4 to 0.5 uV apart.
+The por's release is 2.4 to 5.5 us later as extracted. The same double count on its four timer
+capacitors (938 fF beside 20 pF, 4.7 %) accounts for about 3.5 us of that at ss by the ratio of the
+capacitances (an estimate, not run), and the avdd trip is 3 to 5 mV higher. The comparator's threshold and the DAC's DNL move by a few hundredths.

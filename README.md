@@ -219,9 +219,12 @@ some cases feed a broken input that the bench must refuse.
 `make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
 recorded runs, `make logic`, `make flow` and `make search-png` run the search's benches by hand,
 and `make blocks-png` draws the picture of the drawn blocks.
-On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 24.7 min on 8
-cores (the run "drawn-amplifier"), within the specification's 30 minutes. Before the four blocks
-were drawn it took 17.7 and 22.0 min (the runs "klu" and "klu-final").
+On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 35.8 min on 8
+cores (the run "trim-drawn"), past the specification's aim of 30 minutes. The sign-off of sirtrim
+took 32 min of it (1667 s for its rows and 256 s for its faults, as it prints them), and the ten
+block configurations, the install and the build the other 4 min. With the amplifier alone drawn it
+took 24.7 min (the run "drawn-amplifier"), and before that 17.7 and 22.0 min (the runs "klu" and
+"klu-final").
 
 ## Layout of the repository
 
