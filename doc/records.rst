@@ -114,6 +114,37 @@ ss, avdd 3.6 V     0.6       1.7       1.3        1.1        0.6       2.0      
 Every output switches within 2.2 ns and reaches both rails, so the shifter keeps its margin with the
 input inverter in place of the source-driven input. tt was not run.
 
+Numerical spread of the calibration
+-----------------------------------
+
+The calib testbench runs at ngspice's default reltol of 1e-3, and the model's notes warn that the
+default moves the comparator's decisions in its own decks by tens of uV. ``make calib-reltol`` runs
+the calibration at the five offsets of the residual row, at tt and ss, at 1e-3 and at 1e-4 (the
+bench's ``solver_reltol`` parameter), nominal.
+
+Run: the commands of ``make calib-reltol`` in the clone of the CI run "trim-drawn" (the run
+"reltol"), every block extracted.
+
+======  ===========  ======  ==============  ==============  ============
+corner  offset (mV)  code    residual at     residual at     difference
+                             1e-3 (uV)       1e-4 (uV)       (uV)
+======  ===========  ======  ==============  ==============  ============
+tt      -20          101     11.56767        11.56773        0.00006
+tt      -9.7         312     13.30897        13.30897        0.00000
+tt      0.6          523     13.22400        13.22404        0.00004
+tt      11.3         743     22.84026        22.84025        -0.00001
+tt      20           921     11.75155        11.75161        0.00006
+ss      -20          101     11.62617        11.62618        0.00001
+ss      -9.7         312     13.26871        13.26872        0.00001
+ss      0.6          523     13.44851        13.44851        0.00000
+ss      11.3         743     23.04623        23.04625        0.00001
+ss      20           921     11.76904        11.76906        0.00001
+======  ===========  ======  ==============  ==============  ============
+
+Both tolerances give the same code at every offset, and residuals that differ by at most 0.0001 uV,
+so the residual rows carry no numerical spread. Why the decks of the model
+move more was not looked into. ff was not run.
+
 Schematic against extracted
 ---------------------------
 

@@ -128,7 +128,7 @@ corners).
 
 The residual does not depend on the simulator's tolerance: at tt and ss, at the five offsets, the
 calibration gives the same code at reltol 1e-3 (the benches' own) and 1e-4, and residuals that
-differ by at most RELTOL_SPREAD (`make calib-reltol`, the document "Recorded runs").
+differ by at most 0.0001 µV (`make calib-reltol`, the document "Recorded runs").
 
 Every row of the lock is met at tt, ss and ff, and so is every row of the project's own but one.
 `signoff/pending` lists that one: the offset's move with the supply misses its 15 µV (the
