@@ -351,8 +351,8 @@ Some figures sit close to their limits or rest on estimates:
 * The noise at the decision, which the model draws at each comparator decision, is an estimate
   from .noise, because ngspice's devices make no noise in a transient.
 * At the crossings of the ranges that the three corners leave out (document "Crossings"), the
-  noise reaches 47.9 nV/√Hz (ss, 85 °C) and the power-on reset draws 2.16 uA at ff, −40 °C and
-  3.6 V, above the 2 uA that the design allows it.
+  noise reaches 47.9 nV/√Hz (ss, 85 °C), and the power-on reset releases 85.7 µs after the last
+  supply is valid at ss and 85 °C, past the 80 µs that the design allows it.
 * The operating points of the thd, ac, noise and loop testbenches converge only through ngspice's
   transient fallback.
 

@@ -54,10 +54,11 @@ amplifier comes back within 40 µs of a trial that asks for less.
 The supplies may arrive in any order. The level shifters take dvdd only at gates, and the ones that
 drive the DAC's switches run their output stage from vref, so with dvdd and vref present and avdd at
 0 no current flows through the avdd pin (the backfeed row). The power-on reset compares 0.435 of avdd with vref/2, so it
-fires at avdd 2.87 to 2.90 V at every corner and over mismatch, and it also waits for dvdd and
+fires at avdd 2.85 to 2.92 V at every corner and over mismatch, and it also waits for dvdd and
 vref. The trim is made at the supply and reference of the moment and then held, so vref must be
-within 0.2 % of its final value when rst_n rises, up to 68.3 µs after the last supply is valid at
-the three corners and 78.4 µs at the crossings (por bench, runs "sign-off" and "Crossings"). A
+within 0.2 % of its final value when rst_n rises, up to 74.8 µs after the last supply is valid at
+the three corners and 85.7 µs at the crossings (por bench, runs "trim-drawn" and
+"crossings-trim"). A
 reference that settles more slowly must be covered with hold, which the microcontroller releases
 once vref has settled.
 
@@ -141,9 +142,11 @@ maximum over the corners, its curves, and how to connect and use it. Its table a
 by `make datasheet` from the run "trim-drawn".
 
 Runs outside CI are recorded in the documents "Recorded runs" (a calibration at avdd 2.96 V read at
-3.6 V, a 10 ms reference covered by hold) and "Crossings" (slow and hot, fast and cold, fast and hot
-at 3.0 V, and slow devices with low resistors, where every specification row holds and the noise
-comes closest at 47.9 nV/√Hz).
+3.6 V, a 10 ms reference covered by hold, the calibration at two solver tolerances, schematic
+against extracted) and "Crossings" (slow and hot, fast and cold, fast and hot at 3.0 V, and slow
+devices with low resistors). There every specification row holds and the noise comes closest at
+47.9 nV/√Hz, while the por's release misses the project's 80 µs at the two slow, hot crossings
+(85.7 µs), which is listed there.
 
 ## Layout
 
