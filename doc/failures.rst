@@ -580,3 +580,14 @@ In the first threshold bench, ``let decided[k] = out_level > half_dvdd`` wrote a
 half_dvdd and stored the level, since ``>`` redirects the output of a control command. The bench
 uses ``gt``, and every condition joined with ``&`` or ``|`` in an ``if`` is in parentheses, without
 which only the first term was tested.
+
+Por release at the slow, hot crossings
+--------------------------------------
+
+With the por drawn, its release comes 85.7 us after the last supply is valid at ss, 85 C and 3.0 V,
+and 84.0 us at 3.6 V, against the project's 80 us (the run "crossings-trim"). Its schematic gave
+79.3 us there, and the schematic before this round 78.0 us. The extracted timer carries its own
+wiring and the MIM double count of its four capacitors (938 fF beside 20 pF). The delay is an RC
+timer whose spread over the crossings is 43.5 to 82.3 us, against a window of 40 to about 78 us, so
+shortening it would move the miss to the fast, cold crossings. No attempt was made, and the case is
+listed in the document "Crossings".

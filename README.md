@@ -219,8 +219,8 @@ two-pole loop of known phase margin, a 10 kΩ resistor's noise, a glitch after t
 some cases feed a broken input that the bench must refuse.
 
 `.ci/run` installs what it needs, builds everything from source and runs `make test`. Outside CI,
-`make crossings`, `make calib-supply-step`, `make calib-late-vref` and `make level-shifter` make the
-recorded runs, `make logic`, `make flow` and `make search-png` run the search's benches by hand,
+`make crossings`, `make calib-supply-step`, `make calib-late-vref`, `make calib-reltol` and
+`make level-shifter` make the recorded runs, `make logic`, `make flow` and `make search-png` run the search's benches by hand,
 and `make blocks-png` draws the picture of the drawn blocks.
 On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 35.8 min on 8
 cores (the run "trim-drawn"), past the specification's aim of 30 minutes. The sign-off of sirtrim
