@@ -194,33 +194,30 @@ C {lab_pin.sym} 880 -340 0 0 {name=l13 sig_type=std_logic lab=avdd}
 N 580 -340 660 -340 {lab=inp}
 N 940 -340 1020 -340 {lab=inn}
 N 700 -310 700 -270 {lab=pa}
-N 700 -270 700 -230 {lab=pa}
 N 560 -270 700 -270 {lab=pa}
 C {lab_wire.sym} 670 -270 0 0 {name=l14 sig_type=std_logic lab=pa}
 N 900 -310 900 -270 {lab=pb}
-N 900 -270 900 -230 {lab=pb}
 N 900 -270 1040 -270 {lab=pb}
 C {lab_wire.sym} 960 -270 0 0 {name=l15 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/res_high_po_0p69.sym} 700 -200 2 0 {name=RA
-L=636
+C {sky130_fd_pr/res_high_po_0p69.sym} 700 -200 2 0 {name=RA[5:0]
+L=106
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 720 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 900 -200 2 1 {name=RB
-L=636
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 -200 2 1 {name=RB[5:0]
+L=106
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 880 -200 0 0 {name=l17 sig_type=std_logic lab=vss}
-N 700 -170 700 -140 {lab=vss}
 N 700 -140 800 -140 {lab=vss}
 N 800 -140 900 -140 {lab=vss}
-N 900 -170 900 -140 {lab=vss}
 C {lab_pin.sym} 800 -140 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {300 k loads, gain about 25 and
+T {300 k loads, six 106 um bars each,
+gain about 25 and
 output common mode 1.2 V} 700 -125 0 0 0.2 0.2 {}
 N 560 -270 560 -200 {lab=pa}
 N 560 -200 560 220 {lab=pa}
@@ -841,3 +838,7 @@ N 900 1090 900 1110 {lab=out}
 N 900 1110 900 1130 {lab=out}
 N 900 1110 1000 1110 {lab=out}
 N 1000 1110 1100 1110 {lab=out}
+C {lab_pin.sym} 700 -230 0 0 {name=lrat sig_type=std_logic lab=pa,ra[4:0]}
+C {lab_pin.sym} 700 -170 0 0 {name=lrab sig_type=std_logic lab=ra[4:0],vss}
+C {lab_pin.sym} 900 -230 0 0 {name=lrbt sig_type=std_logic lab=pb,rb[4:0]}
+C {lab_pin.sym} 900 -170 0 0 {name=lrbb sig_type=std_logic lab=rb[4:0],vss}
