@@ -591,3 +591,12 @@ wiring and the MIM double count of its four capacitors (938 fF beside 20 pF). Th
 timer whose spread over the crossings is 43.5 to 82.3 us, against a window of 40 to about 78 us, so
 shortening it would move the miss to the fast, cold crossings. No attempt was made, and the case is
 listed in the document "Crossings".
+
+Comparator loads given as one resistor each
+-------------------------------------------
+
+The comparator was drawn with each 300 k load as six 106 um bars in series, while its schematic
+still held one 636 um resistor each, which LVS accepts since Netgen merges series bars. A review of
+the drawn blocks against their extracted netlists found it after the CI run "trim-drawn". The
+schematic now gives RA and RB bar by bar, and its threshold on the schematic reads as before to the
+digits recorded. The extracted comparator, and so every figure of the sign-off, did not change.

@@ -157,7 +157,9 @@ signoff/comparator.toml cmp_threshold`` with ``--samples 0`` at each corner in i
 and the comparator. The schematic column comes from the same commands with ``--schematic``, in the
 same clone (the run "schematic-trim"): ``signoff sim signoff/sirtrim.toml thd ac noise loop por``
 and ``calib --at bridge_offset_mv=-20,0.6,20``. The current is avdd's and dvdd's after a
-calibration at +0.6 mV, and the calibration time the longest of the three offsets.
+calibration at +0.6 mV, and the calibration time the longest of the three offsets. The comparator's
+schematic was given its load resistors bar by bar after that run, and its column run again in the
+working tree gave the same figures to the digits shown.
 
 ===========================  =========  =========  =========  =========  =========  =========
 figure                       tt schem.  tt extr.   ss schem.  ss extr.   ff schem.  ff extr. 
