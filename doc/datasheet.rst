@@ -266,9 +266,10 @@ Layout
 
 Every analog block is drawn, each by a short Magic script in ``layout/`` with the kit's device
 generators, and every figure above simulates the ten blocks as extracted (capacitance only). The
-search runs in every simulation as its RTL, in Icarus behind the kit's output buffers. Each
-block's schematic gives its devices finger by finger and bar by bar as the layout draws them, so
-schematic and extracted figures differ by wiring alone.
+search runs as its RTL, in Icarus behind the kit's output buffers, in the benches of the whole IP.
+Each block's schematic gives its devices finger by finger and bar by bar as the layout draws them,
+so schematic and extracted figures differ by the drawn wiring and by the extraction's double count
+of each MIM capacitor's plate capacitance (document "Recorded runs").
 
 ============ =============================================================================================
 block        matching in the layout

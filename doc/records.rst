@@ -122,8 +122,8 @@ default moves the comparator's decisions in its own decks by tens of uV. ``make 
 the calibration at the five offsets of the residual row, at tt and ss, at 1e-3 and at 1e-4 (the
 bench's ``solver_reltol`` parameter), nominal.
 
-Run: the commands of ``make calib-reltol`` in the clone of the CI run "trim-drawn" (the run
-"reltol"), every block extracted.
+Run: the command of ``make calib-reltol``, one corner a command, in the clone of the CI run
+"trim-drawn" (the run "reltol"), every block extracted.
 
 ======  ===========  ======  ==============  ==============  ============
 corner  offset (mV)  code    residual at     residual at     difference
