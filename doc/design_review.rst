@@ -321,7 +321,7 @@ figures in the last column come from the CI run "trim-drawn" unless another run 
        CPU-minute a run.
      - degrades CI time
      - The comparator's threshold bench types in the model's fitted values.
-     - the comparator's configuration took 36 s of simulation in CI; CI took 35.8 min in all (31.7 min in the run "trim-final")
+     - the comparator's configuration took 36 s of simulation in CI; CI took 35.8 min in all (31.7 and 35.7 min in the runs "trim-final" and "trim-review")
    * - DR31
      - The routed search exists only inside a sign-off run, so an assembly built by ``make`` in a
        clean clone finds none, and its flat extraction would take CI past its time.

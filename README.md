@@ -222,12 +222,13 @@ some cases feed a broken input that the bench must refuse.
 `make crossings`, `make calib-supply-step`, `make calib-late-vref`, `make calib-reltol` and
 `make level-shifter` make the recorded runs, `make logic`, `make flow` and `make search-png` run the search's benches by hand,
 and `make blocks-png` draws the picture of the drawn blocks.
-On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 31.7 min on 8
-cores in the final run of the drawn trim path (the run "trim-final"), and 35.8 min in the run
-"trim-drawn" a few commits before it, both past the specification's aim of 30 minutes. The sign-off
-of sirtrim takes nearly all of it (in "trim-final" 1474 s for its rows and 227 s for its faults, as
-it prints them), and the ten block configurations, the install and the build about 4 min. Every
-figure of "trim-final" matches "trim-drawn" to the digits quoted here. With the amplifier alone drawn it
+On a clean clone under a path with capitals and with an empty HOME, `.ci/run` took 35.7 min on 8
+cores in the last run of the drawn trim path (the run "trim-review"), and 35.8 and 31.7 min in the
+runs "trim-drawn" and "trim-final" before it, past the specification's aim of 30 minutes. The
+sign-off of sirtrim takes nearly all of it (in "trim-review" 1667 s for its rows and 264 s for its
+faults, as it prints them), and the ten block configurations, the install and the build about
+4 min. Every figure of "trim-final" and "trim-review" matches "trim-drawn" to the digits quoted
+here. With the amplifier alone drawn it
 took 24.7 min (the run "drawn-amplifier"), and before that 17.7 and 22.0 min (the runs "klu" and
 "klu-final").
 
