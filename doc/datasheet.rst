@@ -12,7 +12,8 @@ Features
 
 * Gain of 100 set by a resistor ratio, within 99 to 101 over corners and mismatch
 * Offset calibration at power-up, or whenever hold falls, over a span of ±25 mV at the input
-* Residual input offset after calibration under 150 µV at every corner
+* Residual input offset after calibration under 150 µV at every corner, at the temperature and
+  supply of the calibration
 * Calibration complete within 1.5 ms of the supply reaching 3.0 V, with a 10 kHz clock
 * THD better than −66 dB at 1.6 Vpp differential output and 1 kHz
 * Bandwidth above 20 kHz, input noise under 50 nV/√Hz at 1 kHz
@@ -230,10 +231,14 @@ Supply order and hold
 avdd, dvdd and vref may arrive in any order. The level shifters drive only gates from dvdd, and
 their outputs that drive the DAC's switches run from vref, so with avdd at 0 no current flows into or
 out of avdd from the other two supplies (the backfeed row). The trim is made at the supply and
-reference of the moment and then held. vref must therefore be within 0.2 % of its final value when
-rst_n rises, which is at most 80 µs after the last supply is valid. A reference that settles more
-slowly is covered by hold, which the microcontroller releases once vref has settled, and which also
-starts a fresh calibration whenever the microcontroller wants one.
+reference of the moment and then held. It does not follow temperature. With mismatch the
+amplifier's own offset drifts after calibration, and a trim made at one end of the temperature
+range and read at the other can leave more than 150 µV. Where that matters, hold starts a fresh
+calibration once the temperature has moved. The bridge must then be at rest, since the search
+cancels whatever the bridge puts out at that moment. vref must therefore be within 0.2 % of its
+final value when rst_n rises, which is at most 80 µs after the last supply is valid. A reference
+that settles more slowly is covered by hold, which the microcontroller releases once vref has
+settled, and which also starts a fresh calibration whenever the microcontroller wants one.
 
 Reading the code
 ----------------
@@ -344,8 +349,9 @@ Every row of the specification is met at the three corners. One row of the proje
 The amplifier's own offset moves with avdd, by up to 33.4 uV (tt, mismatch sample 2) between 3.6 V
 and 2.77 V against a design limit of 15 uV. A trim made at the bottom of the supply range and then
 read at the top therefore carries up to about 34 uV more residual offset, which the residual rows
-leave out because each calibration is read at the supply it was made at. Six attempts at the tail
-currents' supply dependence did not close it, and the row stays listed as unmet.
+leave out because each calibration is read at the supply and temperature it was made at (Supply
+order and hold). Six attempts at the tail currents' supply dependence did not close it, and the row
+stays listed as unmet.
 
 Some figures sit close to their limits or rest on estimates:
 

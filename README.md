@@ -55,7 +55,8 @@ The supplies may arrive in any order. The level shifters take dvdd only at gates
 drive the DAC's switches run their output stage from vref, so with dvdd and vref present and avdd at
 0 no current flows through the avdd pin (the backfeed row). The power-on reset compares 0.435 of avdd with vref/2, so it
 fires at avdd 2.85 to 2.92 V at every corner and over mismatch, and it also waits for dvdd and
-vref. The trim is made at the supply and reference of the moment and then held, so vref must be
+vref. The trim is made at the supply and reference of the moment and then held, and it does not
+follow a later change of temperature (datasheet, Supply order and hold). vref must therefore be
 within 0.2 % of its final value when rst_n rises, up to 74.8 µs after the last supply is valid at
 the three corners and 85.7 µs at the crossings (por bench, runs "trim-drawn" and
 "crossings-trim"). A
